@@ -1,0 +1,39 @@
+PDK_ROOT ?= /opt/pdk
+KIT_XSCHEM := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
+CELLS := ptat_core ctat_core ctat_ota sum_mirror output_legs trim_dac level_shifter
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists schematics top check test signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists wake_seq_synth top
+
+include synth/synth.mk
+
+# schematics are placed from the device lists and committed
+schematics: $(CELLS:%=xschem/%.sch)
+
+xschem/%.sch xschem/%.sym &: cells/%.spice tools/draw_schematic.py
+	python3 tools/draw_schematic.py $< --out xschem --library $(KIT_XSCHEM)
+
+# xschem needs its own folder under HOME, and several at once need undo in memory
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(HOME)/.xschem build/xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(KIT_XSCHEM)/xschemrc --tcl 'set undo_type memory' -o ../build/xschem $*.sch
+	@test -s $@
+
+top: netlists wake_seq_synth
+	signoff sim signoff/oribrix.toml top --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlists wake_seq_synth
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build

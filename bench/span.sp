@@ -1,0 +1,26 @@
+span error over temperature, before trim
+.include $ROOT/bench/gauge.spice
+.include $ROOT/bench/drive.spice
+.include $ROOT/spice/ctat_gen.spice
+.include $ROOT/spice/oribrix_core.spice
+.include $ROOT/bench/harness.spice
+.include $ROOT/bench/code_static.spice
+.param strain_x=0
+.param range_x={range}
+
+ven en_s 0 {vddl}
+xgauge LEG_A LEG_B 0 gauge r0={r0} strain={strain_x}
+
+.control
+save v(leg_a) v(leg_b) @n.xdut.xsum.xmhp.nsg13_hv_pmos[ids]
+dc temp -40 125 15
+write zero.raw v(leg_a) v(leg_b)
+let ihot = @n.xdut.xsum.xmhp.nsg13_hv_pmos[ids]
+let ihot_hot_na = ihot[length(ihot) - 1] * 1e9
+print ihot_hot_na
+alterparam strain_x=2.5e-4
+reset
+dc temp -40 125 15
+write full.raw v(leg_a) v(leg_b)
+.endc
+.end

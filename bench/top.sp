@@ -1,0 +1,62 @@
+whole circuit with its sequencer, power-up in both orders and three wakes
+.include $ROOT/bench/gauge.spice
+.include $ROOT/bench/drive.spice
+.include $ROOT/build/synth/wake_seq.spice
+.include $ROOT/spice/ctat_gen.spice
+.include $ROOT/spice/oribrix_core.spice
+.include $ROOT/spice/oribrix.spice
+
+* vddl first with vdd 2 us later; at 32 us vddl drops and returns under vdd
+vdd VDD 0 pwl(0 0 2u 0 3u {vdd})
+vddl VDDL 0 pwl(0 0 1u {vddl} 32u {vddl} 32.5u 0 34u 0 34.5u {vddl})
+
+* wakes at 5 us (low range, code 57, range and trim changed while awake), 19 us (high range, code 32)
+* and 37 us (low range, code 32), each 12 us long
+vclk clk_s 0 pulse(0 {vddl} 0.5u 5n 5n 0.495u 1u)
+vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl} 32u {vddl} 32.005u 0 36u 0 36.005u {vddl})
+vwake wake_s 0 pwl(0 0 5u 0 5.005u {vddl} 17u {vddl} 17.005u 0 19u 0 19.005u {vddl} 31u {vddl} 31.005u 0 37u 0 37.005u {vddl} 49u {vddl} 49.005u 0)
+vrange range_s 0 pwl(0 0 9u 0 9.005u {vddl} 33u {vddl} 33.005u 0)
+* code 57 until 9 us, then 32
+vt5 t5_s 0 {vddl}
+vt4 t4_s 0 pwl(0 {vddl} 9u {vddl} 9.005u 0)
+vt3 t3_s 0 pwl(0 {vddl} 9u {vddl} 9.005u 0)
+vt2 t2_s 0 0
+vt1 t1_s 0 0
+vt0 t0_s 0 pwl(0 {vddl} 9u {vddl} 9.005u 0)
+xdclk clk_s CLK VDDL 0 drive
+xdrst rst_s RST_N VDDL 0 drive
+xdwake wake_s WAKE VDDL 0 drive
+xdrange range_s RANGE_IN VDDL 0 drive
+xdt5 t5_s TRIM_IN5 VDDL 0 drive
+xdt4 t4_s TRIM_IN4 VDDL 0 drive
+xdt3 t3_s TRIM_IN3 VDDL 0 drive
+xdt2 t2_s TRIM_IN2 VDDL 0 drive
+xdt1 t1_s TRIM_IN1 VDDL 0 drive
+xdt0 t0_s TRIM_IN0 VDDL 0 drive
+
+xdut VDD VDDL 0 CLK RST_N WAKE RANGE_IN TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 READY LEG_A LEG_B oribrix
+* ready drives a logic input
+xready READY ready_load VDDL 0 drive
+
+* matched gauge, so that code 32 balances the legs
+vma LEG_A gauge_a 0
+vmb LEG_B gauge_b 0
+xgauge gauge_a gauge_b 0 gauge r0=10k
+
+.control
+save i(vma) i(vmb) v(ready) v(wake) v(xdut.xcore.xptat.e1) v(xdut.xcore.xptat.e2) v(xdut.xcore.vbe)
+tran 20n 50u
+write top.raw i(vma) i(vmb) v(ready) v(wake)
+meas tran vce_ptat_unit max v(xdut.xcore.xptat.e1)
+meas tran vce_ptat_array max v(xdut.xcore.xptat.e2)
+meas tran vce_ctat max v(xdut.xcore.vbe)
+let vce_max_v = vce_ptat_unit
+if vce_ptat_array > vce_max_v
+  let vce_max_v = vce_ptat_array
+end
+if vce_ctat > vce_max_v
+  let vce_max_v = vce_ctat
+end
+print vce_max_v
+.endc
+.end

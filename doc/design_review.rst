@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design, by hand calculation and
+from the kit's model cards. A second reading of the plan added S1 to S3. Each row gives
+the failing case, its severity, the fix in the design and the bench or run that covers it.
+Rows whose bench is not built yet say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The CTAT loop gain left out gm R_C of the pass device, so a pass-gate capacitor large
+       enough for 60 degrees would take 4 to 13 us to slew at wake from the OTA's current.
+     - serious
+     - Miller capacitor (1 pF) from the pass gate to the R_C node through a nulling resistor
+       above 1/gm of the pass device, and a replica fast start that pulls the pass gate down
+       until a quarter-size replica carries half its final current.
+     - ``loop`` at every corner; ``wake`` at ss_cold in both ranges.
+   * - R2
+     - The trim DAC's gate line (79 units) was charged only by I_DREF, so leg B missed 0.1% at
+       5 us at code 57 and READY rose early.
+     - serious
+     - Long, narrow DAC units in strong inversion, and a replica fast start on the DAC line
+       and on the leg gate line.
+     - ``wake`` at codes 32 and 57 in both ranges; ``top.ready_margin_us``.
+   * - R3
+     - I_HOT rectified in an NMOS diode sinks current, while the summing node adds sourced
+       currents, so the hot-end correction has the wrong sign.
+     - serious
+     - Rectified in a PMOS diode fed by an NMOS PTAT sink and a PMOS CTAT source, its PMOS
+       copy sources into the summing node.
+     - ``span`` at every corner, which prints ``ihot_hot_na`` at 125 C.
+   * - R4
+     - One degeneration resistor for both ranges drops 1 V in the high range and leaves too
+       little headroom at ff, 125 C and 3.0 V with an 11.5 kOhm gauge.
+     - serious
+     - Each leg is four sections of 25 uA with 12 kOhm each, and the high range enables three
+       more sections through their cascode gates, so the drop is 0.3 V in both ranges with no
+       switch in the degeneration path.
+     - ``compliance`` at every corner; ``trim`` in both ranges. The crossing run at ff, 125 C
+       and 3.0 V has not been run yet and is listed as pending.
+   * - R5
+     - The settling budget summed to 3.9 us and left out the leg line's own tail.
+     - moderate
+     - Settling budgeted as fast-started slews plus the small-signal tail.
+     - ``wake`` at every corner.
+   * - R6
+     - A 16 um2 DAC unit at 22 nA sits in weak inversion at ss_cold, so its sigma is 2.7 to
+       3.7% and the major carry can fail.
+     - moderate
+     - Units of 0.5 um by 20 um, about 0.2 V of overdrive at 25 nA.
+     - ``dnl`` under mismatch at every corner in both ranges.
+   * - R7
+     - With VDD up before VDDL the level shifters start undefined and may enable the source.
+     - moderate
+     - A VDD-domain detector in every level shifter holds OUT low while VDDL is absent.
+     - ``startup`` and ``top`` with VDD first and VDDL first.
+   * - R8
+     - Just above the I_HOT knee the rectifier carries a few nA and charges its node slowly
+       at wake.
+     - moderate
+     - The wake bench runs a third wake at 50 C, about 8 C above the knee near 42 C.
+     - ``wake`` at 50 C.
+   * - R9
+     - A trimmed code moves leg B by up to 2.5%, so the typical function row would fail in
+       normal use.
+     - moderate
+     - ``top.leg_error_pct`` is taken at code 32 with a matched gauge; code 57 serves the
+       ready margin.
+     - ``top`` at tt.
+   * - R10
+     - VBE is 0.68 V at 2 uA, not 0.8 V, so the PTAT share is near 50%.
+     - note
+     - The share and the I_HOT copy ratio were set by simulation (see the design notes).
+     - ``span`` at every corner.
+   * - R11
+     - The top transient is near 8 minutes rather than 3.
+     - note
+     - The CI budget carries it.
+     - CI time in the closing note of each run.
+   * - R12
+     - VDDL's share of the power-down current must be counted.
+     - note
+     - ``sleep`` runs the whole circuit with its sequencer and counts both supplies.
+     - ``sleep`` at every corner.
+   * - S1
+     - If the clock stops as WAKE falls, two synchroniser flip-flops never pass the fall, so
+       EN and READY stay high and about 240 uA is drawn in sleep.
+     - serious
+     - WAKE low clears the synchroniser, EN and READY asynchronously.
+     - ``sleep`` enters from a high-range wake with the last clock edge before WAKE falls;
+       the sequencer's logic bench drops WAKE with the clock stopped.
+   * - S2
+     - A slip of the DAC ratio (LSB 0.07% instead of 0.1%) passes DNL, step and drift rows,
+       although the bridge can no longer be balanced.
+     - serious
+     - The trim bench prints the imbalance left at 27 C (``trim.trim_residual_pct``), and
+       the DAC bench prints its reach at codes 0 and 63; the project's own rows bound both.
+     - ``trim`` and ``dnl`` under mismatch at every corner.
+   * - S3
+     - A range or trim change between WAKE rising and the synchronised edge takes effect in
+       the same wake.
+     - moderate
+     - RANGE_IN and TRIM_IN are held in latches that close when WAKE rises.
+     - The sequencer's logic bench changes both inputs between WAKE rising and EN rising.

@@ -1,0 +1,82 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+usage() {
+  echo "usage: $0 bench|reset" >&2
+  exit 2
+}
+
+[[ $# -eq 1 ]] || usage
+mode="$1"
+case "$mode" in
+  bench) bench="tb_wake_seq.sv"; figure="failures" ;;
+  reset) bench="reset_test.sv"; figure="unknown_outputs" ;;
+  *) usage ;;
+esac
+
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
+netlist="$root/build/synth/wake_seq.v"
+cells="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+
+# tools and inputs
+for tool in iverilog vvp; do
+  command -v "$tool" >/dev/null || { echo "error: $tool not found" >&2; exit 1; }
+done
+
+# version 12 of Icarus leaves the delayed nets of the kit's timing checks
+# undriven, so every netlist flip-flop would read z
+version="$(iverilog -V 2>&1 | sed -n 's/^Icarus Verilog version \([0-9]*\)\..*/\1/p' | head -n 1)"
+if [[ -z "$version" || "$version" -lt 13 ]]; then
+  echo "error: Icarus Verilog 13 or later is needed for the kit's cell models, found '${version:-unknown}'" >&2
+  exit 1
+fi
+
+if [[ ! -f "$netlist" ]]; then
+  echo "error: $netlist missing, build it with: bash synth/run.sh" >&2
+  exit 1
+fi
+for file in sg13g2_stdcell.v sg13g2_udp.v; do
+  [[ -f "$cells/$file" ]] || { echo "error: $cells/$file not found" >&2; exit 1; }
+done
+
+# run folder
+if [[ -n "${SIGNOFF_DIR:-}" ]]; then
+  work="$SIGNOFF_DIR/logic_$mode"
+  mkdir -p "$work"
+else
+  work="$(mktemp -d "${TMPDIR:-/tmp}/wake_seq_$mode.XXXXXX")"
+  trap 'rm -rf "$work"' EXIT
+fi
+
+# the netlist keeps the module name wake_seq, and a renamed copy lets the
+# RTL and the netlist run side by side in one simulation
+sed 's/^module wake_seq(/module wake_seq_gates(/' "$netlist" > "$work/wake_seq_gates.v"
+if [[ $(grep -c '^module wake_seq_gates(' "$work/wake_seq_gates.v") -ne 1 ]]; then
+  echo "error: no module wake_seq in $netlist" >&2
+  exit 1
+fi
+
+# build
+# the kit's cell models draw many "sorry: ifnone" notes from Icarus, so the
+# compiler output goes to a log that is shown only on failure
+if ! iverilog -g2012 -o "$work/$mode.vvp" \
+    "$root/tests/logic/$bench" "$root/rtl/wake_seq.sv" "$work/wake_seq_gates.v" \
+    "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" > "$work/iverilog.log" 2>&1; then
+  grep -v 'sorry: ifnone' "$work/iverilog.log" | tail -n 20 >&2
+  echo "error: iverilog failed" >&2
+  exit 1
+fi
+
+# run
+status=0
+vvp -n "$work/$mode.vvp" > "$work/$mode.log" 2>&1 || status=$?
+grep -E "^(FAIL|UNKNOWN|note:|error:)" "$work/$mode.log" || true
+if [[ $status -ne 0 ]]; then
+  tail -n 5 "$work/$mode.log" >&2
+  echo "error: vvp exited with $status" >&2
+  exit 1
+fi
+if ! grep -E "^$figure = [0-9]+$" "$work/$mode.log"; then
+  echo "error: no '$figure' line in the simulation log" >&2
+  exit 1
+fi
