@@ -1,7 +1,7 @@
 * trim bits stepping through every code, one code a step from step_start on
 * their dc values hold code_x for dc analyses
 
-.param code_x=32 step=0.5u step_start=6u
+.param code_x=32 step=0.2u step_start=1u
 .param bit0={floor(code_x/1) - 2*floor(code_x/2)}
 .param bit1={floor(code_x/2) - 2*floor(code_x/4)}
 .param bit2={floor(code_x/4) - 2*floor(code_x/8)}

@@ -19,14 +19,14 @@ let leg_b = vector(64)
 let leg_a = vector(64)
 save i(vma) i(vmb)
 * a transient staircase, because a dc sweep flips the level shifters' latches at every code
-tran 50n 38.5u
+tran 50n 13.8u
 let leg_b_all = i(vmb)
 let leg_a_all = i(vma)
 linearize leg_b_all leg_a_all
-* code k holds from 6 us + k 0.5 us on, sampled 0.45 us in, index 129 + 10 k on the 50 ns grid
+* code k holds from 1 us + k 0.2 us on, sampled 0.15 us in, index 23 + 4 k on the 50 ns grid
 let k = 0
 while k < 64
-  let index = 129 + 10 * k
+  let index = 23 + 4 * k
   let const.leg_b[k] = leg_b_all[index]
   let const.leg_a[k] = leg_a_all[index]
   let k = k + 1

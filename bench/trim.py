@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 DELTAS = {"pos": 0.024, "neg": -0.024}
 
-DECK = """trim search and trimmed imbalance, delta {delta}
+DECK = """trim search and trimmed imbalance
 .include {header}
 .include {netlist}
 .include {root}/bench/gauge.spice
@@ -16,39 +16,58 @@ DECK = """trim search and trimmed imbalance, delta {delta}
 .include {root}/spice/oribrix_core.spice
 .include {root}/bench/harness.spice
 .include {root}/bench/code_staircase.spice
-.param range_x={range}
+.param range_x={range} delta_x=0
 
 ven en_s 0 {{vddl}}
-xgauge LEG_A LEG_B 0 gauge r0=10k delta={delta}
+vma LEG_A gauge_a 0
+vmb LEG_B gauge_b 0
+xgauge gauge_a gauge_b 0 gauge r0=10k delta={{delta_x}}
 
 .control
 option temp=27
-save v(leg_a) v(leg_b)
-* every code in one transient; a dc sweep would flip the level shifters' latches at each code
-tran 50n 38.5u
-let leg_b_all = v(leg_b)
-let leg_a_all = v(leg_a)
+let best_pos = 0
+let best_neg = 0
+save i(vma) i(vmb)
+* every code in one transient, because a dc sweep flips the level shifters' latches at each code
+* the legs are current sources, so their currents step at once whatever the gauge's capacitance
+tran 50n 13.8u
+let leg_b_all = i(vmb)
+let leg_a_all = i(vma)
 linearize leg_b_all leg_a_all
-let best = 0
-let least = 1
+let least_pos = 1
+let least_neg = 1
 let k = 0
 while k < 64
-  let index = 129 + 10 * k
-  let error = abs(leg_b_all[index] - leg_a_all[index])
-  if error < least
-    let least = error
-    let best = k
+  let index = 23 + 4 * k
+  let error_pos = abs(leg_b_all[index] * (1 + {positive}) - leg_a_all[index])
+  let error_neg = abs(leg_b_all[index] * (1 + {negative}) - leg_a_all[index])
+  if error_pos < least_pos
+    let least_pos = error_pos
+    let const.best_pos = k
+  end
+  if error_neg < least_neg
+    let least_neg = error_neg
+    let const.best_neg = k
   end
   let k = k + 1
 end
-let code = best
-print code
+let code_pos = const.best_pos
+let code_neg = const.best_neg
+print code_pos code_neg
 
-alterparam code_x = $&best
+alterparam code_x = $&const.best_pos
+alterparam delta_x = {positive}
 reset
-save v(leg_a) v(leg_b)
+save v(gauge_a) v(gauge_b)
 dc temp -40 125 15
-write trim_{name}.raw v(leg_a) v(leg_b)
+write trim_pos.raw v(gauge_a) v(gauge_b)
+
+alterparam code_x = $&const.best_neg
+alterparam delta_x = {negative}
+reset
+save v(gauge_a) v(gauge_b)
+dc temp -40 125 15
+write trim_neg.raw v(gauge_a) v(gauge_b)
 .endc
 .end
 """
@@ -59,25 +78,24 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     value_range = int(float(os.environ.get("SIGNOFF_RANGE", "0")))
-    raws = []
-    for name, delta in DELTAS.items():
-        deck = folder / f"trim_{name}.sp"
-        deck.write_text(DECK.format(delta=delta, header=header, netlist=netlist,
-                                    root=ROOT, range=value_range, name=name))
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                capture_output=True, text=True, timeout=1500)
-        log = result.stdout + result.stderr
-        (folder / f"trim_{name}.log").write_text(log)
-        code = re.search(r"^code\s*=\s*(\S+)", log, re.MULTILINE)
-        raw = folder / f"trim_{name}.raw"
-        if result.returncode != 0 or code is None or not raw.exists():
-            print(f"trim: ngspice failed for delta {delta}, see trim_{name}.log", file=sys.stderr)
-            return 1
-        print(f"code_{name} = {int(float(code[1]))}")
-        raws.append(str(raw))
+    deck = folder / "trim.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, range=value_range,
+                                positive=DELTAS["pos"], negative=DELTAS["neg"]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True, timeout=1500)
+    log = result.stdout + result.stderr
+    (folder / "trim.log").write_text(log)
+    raws = [folder / f"trim_{name}.raw" for name in DELTAS]
+    codes = {name: re.search(rf"^code_{name}\s*=\s*(\S+)", log, re.MULTILINE) for name in DELTAS}
+    if result.returncode != 0 or None in codes.values() or not all(path.exists() for path in raws):
+        print("trim: ngspice failed, see trim.log", file=sys.stderr)
+        return 1
+    for name, match in codes.items():
+        print(f"code_{name} = {int(float(match[1]))}")
 
-    measure = subprocess.run([sys.executable, "-m", "oribrix_meas", "imbalance", *raws],
-                             cwd=ROOT, capture_output=True, text=True)
+    measure = subprocess.run(
+        [sys.executable, "-m", "oribrix_meas", "imbalance", *map(str, raws), "--a", "v(gauge_a)", "--b", "v(gauge_b)"],
+        cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(measure.stdout)
     sys.stderr.write(measure.stderr)
     return measure.returncode

@@ -1,18 +1,14 @@
 .subckt ctat_core VDD VSS EN EN_B PC VBE IP_FS PGC VRC IC_SUM IC_HOT
 
 * vbe, biased by a 2 uA ptat copy into VBE
-* four units to average their vbe mismatch
-XQ3_1 VBE VBE VSS VSS npn13G2 Nx=1 selft=0
-XQ3_2 VBE VBE VSS VSS npn13G2 Nx=1 selft=0
-XQ3_3 VBE VBE VSS VSS npn13G2 Nx=1 selft=0
-XQ3_4 VBE VBE VSS VSS npn13G2 Nx=1 selft=0
+XQ3 VBE VBE VSS VSS npn13G2 Nx=1
 
 * pass device and r_c
 * same unit as the ptat mirror, so pgc sits near pg
 XMPP SP PGC VDD VDD sg13_hv_pmos w=8u l=8u ng=1 m=1
 XMPPC VRC PC SP VDD sg13_hv_pmos w=8u l=1u ng=1 m=1
 * about 270k, sets i_c and with r_p the linear tc
-XRC VRC VSS VSS rppd w=0.5u l=570u m=1 b=0
+XRC VRC VSS VSS rppd w=0.5u l=540u m=1 b=0
 
 * miller compensation with nulling resistor
 * 0.6 pF, 20 um square of mim; more slows the wake through the r_c node

@@ -1,79 +1,16 @@
 .subckt ptat_core VDD VSS EN EN_B PG PC IP_Q3 IP_TAIL IP_ONB IP_SUM IP_HOT IP_NC IP_FS
 
 * delta-vbe pair
-* eight units for q1 and sixty-four for q2, because one unit shows about 3 mV of vbe mismatch
-XQ1_1 E1 E1 VSS VSS npn13G2 Nx=1 selft=0
-XQ1_2 E1 E1 VSS VSS npn13G2 Nx=1 selft=0
-XQ1_3 E1 E1 VSS VSS npn13G2 Nx=1 selft=0
-XQ1_4 E1 E1 VSS VSS npn13G2 Nx=1 selft=0
-XQ1_5 E1 E1 VSS VSS npn13G2 Nx=1 selft=0
-XQ1_6 E1 E1 VSS VSS npn13G2 Nx=1 selft=0
-XQ1_7 E1 E1 VSS VSS npn13G2 Nx=1 selft=0
-XQ1_8 E1 E1 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_1 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_2 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_3 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_4 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_5 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_6 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_7 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_8 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_9 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_10 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_11 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_12 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_13 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_14 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_15 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_16 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_17 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_18 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_19 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_20 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_21 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_22 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_23 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_24 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_25 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_26 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_27 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_28 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_29 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_30 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_31 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_32 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_33 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_34 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_35 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_36 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_37 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_38 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_39 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_40 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_41 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_42 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_43 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_44 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_45 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_46 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_47 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_48 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_49 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_50 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_51 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_52 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_53 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_54 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_55 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_56 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_57 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_58 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_59 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_60 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_61 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_62 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_63 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2_64 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+* one unit for q1 and eight for q2, each its own instance for the centroid
+XQ1 E1 E1 VSS VSS npn13G2 Nx=1
+XQ2_1 E2 E2 VSS VSS npn13G2 Nx=1
+XQ2_2 E2 E2 VSS VSS npn13G2 Nx=1
+XQ2_3 E2 E2 VSS VSS npn13G2 Nx=1
+XQ2_4 E2 E2 VSS VSS npn13G2 Nx=1
+XQ2_5 E2 E2 VSS VSS npn13G2 Nx=1
+XQ2_6 E2 E2 VSS VSS npn13G2 Nx=1
+XQ2_7 E2 E2 VSS VSS npn13G2 Nx=1
+XQ2_8 E2 E2 VSS VSS npn13G2 Nx=1
 * vt ln8 over 27k sets 2.0 uA, 104 squares
 XRP R2 E2 VSS rppd w=1u l=104u m=1 b=0
 

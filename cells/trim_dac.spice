@@ -1,6 +1,6 @@
 .subckt trim_dac VDD VSS EN DG IFS_D PCL T0 T1 T2 T3 T4 T5 T0_B T1_B T2_B T3_B T4_B T5_B LEG_B DUMP
 
-* dac diode, sixteen units fed by i_dref on dg
+* dac diode, thirty-two units fed by i_dref on dg, twice the gm of sixteen for a faster gate line
 * long and narrow, 0.2 V overdrive at 25 nA and 10 um2 for a 2% unit sigma
 XMD1 DD1 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
 XMD1C DG PCL DD1 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
@@ -34,6 +34,38 @@ XMD15 DD15 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
 XMD15C DG PCL DD15 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
 XMD16 DD16 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
 XMD16C DG PCL DD16 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD17 DD17 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD17C DG PCL DD17 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD18 DD18 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD18C DG PCL DD18 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD19 DD19 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD19C DG PCL DD19 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD20 DD20 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD20C DG PCL DD20 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD21 DD21 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD21C DG PCL DD21 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD22 DD22 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD22C DG PCL DD22 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD23 DD23 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD23C DG PCL DD23 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD24 DD24 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD24C DG PCL DD24 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD25 DD25 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD25C DG PCL DD25 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD26 DD26 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD26C DG PCL DD26 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD27 DD27 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD27C DG PCL DD27 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD28 DD28 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD28C DG PCL DD28 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD29 DD29 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD29C DG PCL DD29 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD30 DD30 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD30C DG PCL DD30 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD31 DD31 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD31C DG PCL DD31 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XMD32 DD32 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+XMD32C DG PCL DD32 VDD sg13_hv_pmos w=0.5u l=2u ng=1 m=1
 
 * bit 0, 1 unit
 XMU1 DU1 DG VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1 m=1
@@ -186,7 +218,7 @@ XMSL5 LEG_B T5_B G5 VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XMSD5 DUMP T5 G5 VDD sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 
 * fast start of the dac gate line
-* replica of one unit against the threshold on ifs_d
+* four-unit replica against the threshold on ifs_d
 XMFR IFS_D DG VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
 XMFB DG IFS_D VSS VDD sg13_hv_pmos w=0.5u l=1u ng=1 m=1
 

@@ -26,17 +26,22 @@ Span error under mismatch
 With one npn13G2 unit for Q1 and eight for Q2, ten mismatch samples gave a span error of up
 to 2.8%. The delta-VBE varied from 52.7 to 61.5 mV between samples, which moves the PTAT
 share of the sum and with it the linear TC. The kit's mismatch model does not scale with
-Nx (Nx = 4 gave the same spread), so Q1 is now eight units and Q2 sixty-four, each its own
-instance. The worst of forty samples then fell to 1.16%.
+Nx (Nx = 4 gave the same spread). Eight units for Q1 and sixty-four for Q2 brought the worst
+of forty samples down to 1.16%, but with 76 npn13G2 in the core every transient with logic
+edges (the whole circuit, the DAC staircase, the start-up sequences) stopped with a time step
+too small in those devices. Two and sixteen units failed in the same way, while one and eight
+ran every bench. The core is back at one and eight units, and the mismatch row is open until
+the delta-VBE is made less sensitive to a single unit.
 
 NaN from HBT self-heating in sleep
 ----------------------------------
 
-At zero current the HBT's self-heating network returned NaN and the sleep operating point
-failed. The HBTs are simulated with self-heating off (selft = 0, through the project symbol
-``npn13G2_cool.sym``), because they dissipate under 1 uW. The sleep state also left gate
-lines and cascode nodes with no DC path, so every run adds 1 TOhm from each node to ground
-(``rshunt``), at most 3.6 pA a node.
+At zero current the npn13G2's self-heating network returned NaN while the sleep operating
+point was solved, and the operating point failed. The sleep state also leaves gate lines and
+cascode nodes with no DC path. Every run now adds 1 TOhm from each node to ground
+(``rshunt``), at most 3.6 pA a node, and the sleep operating point then converges with
+self-heating on. Turning self-heating off (selft = 0) was tried first. It made the transients
+stop with a time step too small in the npn13G2 at every logic edge, so it was dropped.
 
 Overshoot at wake
 -----------------
@@ -67,6 +72,9 @@ Simulator settings
 
 A DC sweep of the trim code flips the level shifters' latches at every step, and each point
 needed gmin stepping, about 10 s a point. The DAC and trim benches step the code in a
-transient instead. The trapezoidal method rang at every time step in the wake bench, while
-Gear stopped with a time step too small at the sequencer's clock edges in the whole-circuit
-run. Gear with abstol = 1e-10, vntol = 1e-5 and chgtol = 1e-15 runs both.
+transient instead. Gear integration stopped with a time step too small at the logic edges
+(the sequencer's clock, the trim bits) in the whole-circuit, DAC and trim runs, with the
+trouble reported in the npn13G2 of the PTAT core, and tighter abstol, vntol or chgtol only
+moved the failure. The plain trapezoidal method ran through the edges but rang at every time
+step in the wake bench. Every run now uses the trapezoidal method with xmu = 0.4, which damps
+that ringing: the wake bench at ff_hot gave 3.35 us with it, as with Gear, and no ringing.

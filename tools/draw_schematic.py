@@ -14,8 +14,6 @@ KIT = {
     "sg13_lv_nmos": ("sg13g2_pr/sg13_lv_nmos.sym", ["D", "G", "S", "B"], ["w", "l", "ng", "m"]),
     "sg13_lv_pmos": ("sg13g2_pr/sg13_lv_pmos.sym", ["D", "G", "S", "B"], ["w", "l", "ng", "m"]),
     "npn13G2": ("sg13g2_pr/npn13G2.sym", ["C", "B", "E", "S"], ["Nx"]),
-    # self-heating off, the project's own symbol beside the schematics
-    "npn13G2 selft=0": ("npn13G2_cool.sym", ["C", "B", "E", "S"], ["Nx"]),
     "rppd": ("sg13g2_pr/rppd.sym", ["P", "M"], ["w", "l", "m", "b"]),
     "cap_cmim": ("sg13g2_pr/cap_cmim.sym", ["c0", "c1"], ["w", "l", "m"]),
 }
@@ -54,8 +52,6 @@ def parse(path):
             params = dict(field.split("=", 1) for field in fields if "=" in field)
             nodes = [field for field in fields[1:] if "=" not in field]
             model = nodes.pop()
-            if params.get("selft") == "0":
-                model += " selft=0"
             if model not in KIT:
                 raise SystemExit(f"{path}: {fields[0]} uses {model}, which is not a kit device")
             devices.append((fields[0], model, nodes, params, notes))
@@ -67,7 +63,7 @@ def parse(path):
     return header[1], header[2:], devices
 
 
-def schematic(name, ports, devices, library, output):
+def schematic(name, ports, devices, library):
     out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     out.append(f"T {{{name}, placed by tools/draw_schematic.py from cells/{name}.spice}} -400 -300 0 0 0.4 0.4 {{}}")
     for index, port in enumerate(ports):
@@ -81,11 +77,9 @@ def schematic(name, ports, devices, library, output):
         attributes += [f"{key}={params[key]}" for key in keys if key in params]
         if model == "rppd":
             attributes.append(f"body={nodes[2]}")
-        if " " not in model:
-            attributes.append(f"model={model}")
-        attributes.append("spiceprefix=X")
+        attributes += [f"model={model}", "spiceprefix=X"]
         out.append(f"C {{{symbol}}} {x} {y} 0 0 {{{' '.join(attributes)}}}")
-        centres = pin_centres(library / symbol if "/" in symbol else output / symbol)
+        centres = pin_centres(library / symbol)
         for pin, node in zip(pins, nodes):
             px, py = centres[pin]
             flip = 1 if px > 0 else 0
@@ -124,7 +118,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     for cell in args.cells:
         name, ports, devices = parse(Path(cell))
-        (out / f"{name}.sch").write_text(schematic(name, ports, devices, library, out))
+        (out / f"{name}.sch").write_text(schematic(name, ports, devices, library))
         (out / f"{name}.sym").write_text(symbol(name, ports))
     return 0
 

@@ -16,113 +16,97 @@ C {iopin.sym} -400 280 0 0 {name=p7 lab=PGC}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=VRC}
 C {iopin.sym} -400 360 0 0 {name=p9 lab=IC_SUM}
 C {iopin.sym} -400 400 0 0 {name=p10 lab=IC_HOT}
-C {npn13G2_cool.sym} 0 0 0 0 {name=Q3_1 Nx=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q3 Nx=1 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 lab=VBE}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=VBE}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
-T {vbe, biased by a 2 uA ptat copy into VBE
-four units to average their vbe mismatch} -60 -90 0 0 0.2 0.2 {}
-C {npn13G2_cool.sym} 420 0 0 0 {name=Q3_2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 1 {name=l4 lab=VBE}
-C {lab_pin.sym} 400 0 0 0 {name=l5 lab=VBE}
-C {lab_pin.sym} 440 30 0 1 {name=l6 lab=VSS}
-C {lab_pin.sym} 440 0 0 1 {name=l7 lab=VSS}
-C {npn13G2_cool.sym} 840 0 0 0 {name=Q3_3 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 1 {name=l8 lab=VBE}
-C {lab_pin.sym} 820 0 0 0 {name=l9 lab=VBE}
-C {lab_pin.sym} 860 30 0 1 {name=l10 lab=VSS}
-C {lab_pin.sym} 860 0 0 1 {name=l11 lab=VSS}
-C {npn13G2_cool.sym} 1260 0 0 0 {name=Q3_4 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=l12 lab=VBE}
-C {lab_pin.sym} 1240 0 0 0 {name=l13 lab=VBE}
-C {lab_pin.sym} 1280 30 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 1280 0 0 1 {name=l15 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MPP w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 30 0 1 {name=l16 lab=SP}
-C {lab_pin.sym} 1660 0 0 0 {name=l17 lab=PGC}
-C {lab_pin.sym} 1700 -30 0 1 {name=l18 lab=VDD}
-C {lab_pin.sym} 1700 0 0 1 {name=l19 lab=VDD}
+T {vbe, biased by a 2 uA ptat copy into VBE} -60 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MPP w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 30 0 1 {name=l4 lab=SP}
+C {lab_pin.sym} 400 0 0 0 {name=l5 lab=PGC}
+C {lab_pin.sym} 440 -30 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 440 0 0 1 {name=l7 lab=VDD}
 T {pass device and r_c
-same unit as the ptat mirror, so pgc sits near pg} 1620 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPPC w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 30 0 1 {name=l20 lab=VRC}
-C {lab_pin.sym} 2080 0 0 0 {name=l21 lab=PC}
-C {lab_pin.sym} 2120 -30 0 1 {name=l22 lab=SP}
-C {lab_pin.sym} 2120 0 0 1 {name=l23 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RC w=0.5u l=570u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l24 lab=VRC}
-C {lab_pin.sym} 0 290 0 0 {name=l25 lab=VSS}
-T {about 270k, sets i_c and with r_p the linear tc} -60 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=CC w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 420 230 0 0 {name=l26 lab=CM}
-C {lab_pin.sym} 420 290 0 0 {name=l27 lab=VRC}
+same unit as the ptat mirror, so pgc sits near pg} 360 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MPPC w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 30 0 1 {name=l8 lab=VRC}
+C {lab_pin.sym} 820 0 0 0 {name=l9 lab=PC}
+C {lab_pin.sym} 860 -30 0 1 {name=l10 lab=SP}
+C {lab_pin.sym} 860 0 0 1 {name=l11 lab=VDD}
+C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RC w=0.5u l=540u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 0 {name=l12 lab=VRC}
+C {lab_pin.sym} 1260 30 0 0 {name=l13 lab=VSS}
+T {about 270k, sets i_c and with r_p the linear tc} 1200 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=CC w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1680 -30 0 0 {name=l14 lab=CM}
+C {lab_pin.sym} 1680 30 0 0 {name=l15 lab=VRC}
 T {miller compensation with nulling resistor
-0.6 pF, 20 um square of mim; more slows the wake through the r_c node} 360 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 260 0 0 {name=RZ w=0.5u l=300u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 840 230 0 0 {name=l28 lab=PGC}
-C {lab_pin.sym} 840 290 0 0 {name=l29 lab=CM}
-T {above 1/gm of the pass device, puts the zero in the left half plane} 780 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 260 0 0 {name=MC1 w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 290 0 1 {name=l30 lab=SC1}
-C {lab_pin.sym} 1240 260 0 0 {name=l31 lab=PGC}
-C {lab_pin.sym} 1280 230 0 1 {name=l32 lab=VDD}
-C {lab_pin.sym} 1280 260 0 1 {name=l33 lab=VDD}
+0.6 pF, 20 um square of mim; more slows the wake through the r_c node} 1620 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=RZ w=0.5u l=300u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l16 lab=PGC}
+C {lab_pin.sym} 2100 30 0 0 {name=l17 lab=CM}
+T {above 1/gm of the pass device, puts the zero in the left half plane} 2040 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MC1 w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l18 lab=SC1}
+C {lab_pin.sym} -20 260 0 0 {name=l19 lab=PGC}
+C {lab_pin.sym} 20 230 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 20 260 0 1 {name=l21 lab=VDD}
 T {ctat copies
-sum share} 1200 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 260 0 0 {name=MC1C w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 290 0 1 {name=l34 lab=IC_SUM}
-C {lab_pin.sym} 1660 260 0 0 {name=l35 lab=PC}
-C {lab_pin.sym} 1700 230 0 1 {name=l36 lab=SC1}
-C {lab_pin.sym} 1700 260 0 1 {name=l37 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 260 0 0 {name=MC2 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 290 0 1 {name=l38 lab=SC2}
-C {lab_pin.sym} 2080 260 0 0 {name=l39 lab=PGC}
-C {lab_pin.sym} 2120 230 0 1 {name=l40 lab=VDD}
-C {lab_pin.sym} 2120 260 0 1 {name=l41 lab=VDD}
-T {rectifier source} 2040 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MC2C w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 550 0 1 {name=l42 lab=IC_HOT}
-C {lab_pin.sym} -20 520 0 0 {name=l43 lab=PC}
-C {lab_pin.sym} 20 490 0 1 {name=l44 lab=SC2}
-C {lab_pin.sym} 20 520 0 1 {name=l45 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=MFD w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 490 0 1 {name=l46 lab=IP_FS}
-C {lab_pin.sym} 400 520 0 0 {name=l47 lab=IP_FS}
-C {lab_pin.sym} 440 550 0 1 {name=l48 lab=VSS}
-C {lab_pin.sym} 440 520 0 1 {name=l49 lab=VSS}
+sum share} -60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MC1C w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 290 0 1 {name=l22 lab=IC_SUM}
+C {lab_pin.sym} 400 260 0 0 {name=l23 lab=PC}
+C {lab_pin.sym} 440 230 0 1 {name=l24 lab=SC1}
+C {lab_pin.sym} 440 260 0 1 {name=l25 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=MC2 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 290 0 1 {name=l26 lab=SC2}
+C {lab_pin.sym} 820 260 0 0 {name=l27 lab=PGC}
+C {lab_pin.sym} 860 230 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 860 260 0 1 {name=l29 lab=VDD}
+T {rectifier source} 780 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 260 0 0 {name=MC2C w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 290 0 1 {name=l30 lab=IC_HOT}
+C {lab_pin.sym} 1240 260 0 0 {name=l31 lab=PC}
+C {lab_pin.sym} 1280 230 0 1 {name=l32 lab=SC2}
+C {lab_pin.sym} 1280 260 0 1 {name=l33 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=MFD w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 230 0 1 {name=l34 lab=IP_FS}
+C {lab_pin.sym} 1660 260 0 0 {name=l35 lab=IP_FS}
+C {lab_pin.sym} 1700 290 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 1700 260 0 1 {name=l37 lab=VSS}
 T {fast start of the pass gate
-0.25 uA threshold, half the replica's final current} 360 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 520 0 0 {name=MFS w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 490 0 1 {name=l50 lab=Z}
-C {lab_pin.sym} 820 520 0 0 {name=l51 lab=IP_FS}
-C {lab_pin.sym} 860 550 0 1 {name=l52 lab=VSS}
-C {lab_pin.sym} 860 520 0 1 {name=l53 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 520 0 0 {name=MFR w=2u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+0.25 uA threshold, half the replica's final current} 1620 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 260 0 0 {name=MFS w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 230 0 1 {name=l38 lab=Z}
+C {lab_pin.sym} 2080 260 0 0 {name=l39 lab=IP_FS}
+C {lab_pin.sym} 2120 290 0 1 {name=l40 lab=VSS}
+C {lab_pin.sym} 2120 260 0 1 {name=l41 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MFR w=2u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 550 0 1 {name=l42 lab=Z}
+C {lab_pin.sym} -20 520 0 0 {name=l43 lab=PGC}
+C {lab_pin.sym} 20 490 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 20 520 0 1 {name=l45 lab=VDD}
+T {quarter-size replica of the pass device} -60 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 520 0 0 {name=MFB w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 550 0 1 {name=l46 lab=PGC}
+C {lab_pin.sym} 400 520 0 0 {name=l47 lab=Z}
+C {lab_pin.sym} 440 490 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 440 520 0 1 {name=l49 lab=VDD}
+T {pulls the pass gate down while the replica is below threshold} 360 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=MOFF1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 550 0 1 {name=l50 lab=PGC}
+C {lab_pin.sym} 820 520 0 0 {name=l51 lab=EN}
+C {lab_pin.sym} 860 490 0 1 {name=l52 lab=VDD}
+C {lab_pin.sym} 860 520 0 1 {name=l53 lab=VDD}
+T {sleep clamps} 780 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 520 0 0 {name=MOFF2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 550 0 1 {name=l54 lab=Z}
-C {lab_pin.sym} 1240 520 0 0 {name=l55 lab=PGC}
+C {lab_pin.sym} 1240 520 0 0 {name=l55 lab=EN}
 C {lab_pin.sym} 1280 490 0 1 {name=l56 lab=VDD}
 C {lab_pin.sym} 1280 520 0 1 {name=l57 lab=VDD}
-T {quarter-size replica of the pass device} 1200 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 520 0 0 {name=MFB w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 550 0 1 {name=l58 lab=PGC}
-C {lab_pin.sym} 1660 520 0 0 {name=l59 lab=Z}
-C {lab_pin.sym} 1700 490 0 1 {name=l60 lab=VSS}
-C {lab_pin.sym} 1700 520 0 1 {name=l61 lab=VDD}
-T {pulls the pass gate down while the replica is below threshold} 1620 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=MOFF1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 550 0 1 {name=l62 lab=PGC}
-C {lab_pin.sym} 2080 520 0 0 {name=l63 lab=EN}
-C {lab_pin.sym} 2120 490 0 1 {name=l64 lab=VDD}
-C {lab_pin.sym} 2120 520 0 1 {name=l65 lab=VDD}
-T {sleep clamps} 2040 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MOFF2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 1 {name=l66 lab=Z}
-C {lab_pin.sym} -20 780 0 0 {name=l67 lab=EN}
-C {lab_pin.sym} 20 750 0 1 {name=l68 lab=VDD}
-C {lab_pin.sym} 20 780 0 1 {name=l69 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 780 0 0 {name=MOFF3 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 750 0 1 {name=l70 lab=IP_FS}
-C {lab_pin.sym} 400 780 0 0 {name=l71 lab=EN_B}
-C {lab_pin.sym} 440 810 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 440 780 0 1 {name=l73 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 520 0 0 {name=MOFF3 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 490 0 1 {name=l58 lab=IP_FS}
+C {lab_pin.sym} 1660 520 0 0 {name=l59 lab=EN_B}
+C {lab_pin.sym} 1700 550 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 1700 520 0 1 {name=l61 lab=VSS}
