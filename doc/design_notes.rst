@@ -30,8 +30,9 @@ Nx (Nx = 4 gave the same spread). Eight units for Q1 and sixty-four for Q2 broug
 of forty samples down to 1.16%, but with 76 npn13G2 in the core every transient with logic
 edges (the whole circuit, the DAC staircase, the start-up sequences) stopped with a time step
 too small in those devices. Two and sixteen units failed in the same way, while one and eight
-ran every bench. The core is back at one and eight units, and the mismatch row is open until
-the delta-VBE is made less sensitive to a single unit.
+ran the benches. The core is back at one and eight units. After the PTAT share and the I_HOT
+copy were fitted again for it, the worst of forty samples at tt was 1.51%, inside the 2.5%
+row, although the delta-VBE spread of a single unit still dominates the mismatch.
 
 NaN from HBT self-heating in sleep
 ----------------------------------
