@@ -69,7 +69,7 @@ Every figure below is from the schematic (no block is drawn yet) and before trim
 | Settling, stretch | 2 us | 2.3 us | high range, ss_cold and ff_hot | bench run, wake | not met |
 | Leg current, 0 to 1.4 V, high range | 0.2% | 0.016% | ss_cold and ff_hot | bench run, compliance | met |
 | Supply current beyond the excitation, tt | 50 uA | 44.6 uA | high range | bench run, supply | met |
-| Power-down current at 125 C | 1 uA | 0.36 uA | tt, clock stopped as WAKE fell | bench run, sleep | met at tt |
+| Power-down current at 125 C | 1 uA | 1.92 uA | ff_hot, 1.89 uA of it the sequencer's leakage from VDDL (0.36 uA tt, 0.06 uA ss_cold) | bench runs, sleep | open |
 | CTAT loop phase margin | 60 deg | 71 deg | ff_hot (75 at tt, 85 at ss_cold) | bench runs, loop | met |
 | PTAT start-up, current ratio | 0.98 | not measured | every corner | bench runs, startup | open |
 | Whole circuit, leg error at tt | 2% | not measured | tt | bench run, top | open |
