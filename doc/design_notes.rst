@@ -79,3 +79,11 @@ trouble reported in the npn13G2 of the PTAT core, and tighter abstol, vntol or c
 moved the failure. The plain trapezoidal method ran through the edges but rang at every time
 step in the wake bench. Every run now uses the trapezoidal method with xmu = 0.4, which damps
 that ringing: the wake bench at ff_hot gave 3.35 us with it, as with Gear, and no ringing.
+
+Sequencer leakage at ff_hot
+---------------------------
+
+The sleep bench at ff_hot (125 C, VDDL at 1.32 V) drew 1.92 uA, against the 1 uA row. Of
+this, 1.89 uA came from VDDL into the 45 cells of the sequencer and the level shifters'
+input inverters. The analog side drew 24 nA from VDD. The plan's budget of 0.2 uA for the
+sequencer does not hold for sg13g2_stdcell at this corner. No fix is in the design yet.
