@@ -62,8 +62,8 @@ Every figure below is from the schematic (no block is drawn yet) and before trim
 | Span error, -40 to 125 C, before trim | 2.5% | 0.72% | ss_cold, both ranges, 8.5 and 11.5 kOhm | CI run, span | met |
 | Span error under mismatch, 40 samples | 2.5% | 1.51% | tt | CI run, span | met |
 | Span error, stretch | 1% | 0.72% | ss_cold | CI run, span | met |
-| Trim DAC DNL under mismatch (from the extracted array) | 0.75 LSB | 0.14 LSB at tt | tt; ss_cold and ff_hot not measured | CI run, dnl | open, schematic only |
-| Trim DAC monotonic under mismatch | step of 0 or more | 0.91 LSB smallest step at tt | tt | CI run, dnl | open |
+| Trim DAC DNL under mismatch (from the extracted array) | 0.75 LSB | 0.14 LSB | 17 of 60 runs finished | CI run, dnl | open, schematic only |
+| Trim DAC monotonic under mismatch | step of 0 or more | 0.91 LSB smallest step | 17 of 60 runs finished | CI run, dnl | open |
 | Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.073% (after trim) | ss_cold, low range | CI run, trim | met |
 | Settling to 0.1% after enable | 5 us | 3.0 us | tt, low range, code 57 | bench run, wake | open (ff_hot not measured) |
 | Settling, stretch | 2 us | 2.3 us | high range, ss_cold and ff_hot | bench run, wake | not met |
