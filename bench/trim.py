@@ -76,8 +76,8 @@ write trim_neg.raw v(gauge_a) v(gauge_b)
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    value_range = int(float(os.environ.get("SIGNOFF_RANGE", "0")))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    value_range = int(float(os.environ["SIGNOFF_RANGE"]))
     deck = folder / "trim.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, range=value_range,
                                 positive=DELTAS["pos"], negative=DELTAS["neg"]))
