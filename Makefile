@@ -3,10 +3,10 @@ KIT_XSCHEM := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
 CELLS := ptat_core ctat_core ctat_ota sum_mirror output_legs trim_dac level_shifter
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics top check test signoff clean
+.PHONY: all requirements netlists schematics top check test signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists wake_seq_synth top
+all: requirements netlists wake_seq_synth top
 
 include synth/synth.mk
 
@@ -24,10 +24,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile $(KIT_XSCHEM)/xschemrc --tcl 'set undo_type memory' -o ../build/xschem $*.sch
 	@test -s $@
 
-top: netlists wake_seq_synth
+# the python packages that the benches and tests import
+requirements:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+top: requirements netlists wake_seq_synth
 	signoff sim signoff/oribrix.toml top --corner tt
 
-test:
+test: requirements
 	python3 -m pytest -q tests
 
 signoff: netlists wake_seq_synth

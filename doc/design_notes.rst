@@ -77,8 +77,21 @@ transient instead. Gear integration stopped with a time step too small at the lo
 (the sequencer's clock, the trim bits) in the whole-circuit, DAC and trim runs, with the
 trouble reported in the npn13G2 of the PTAT core, and tighter abstol, vntol or chgtol only
 moved the failure. The plain trapezoidal method ran through the edges but rang at every time
-step in the wake bench. Every run now uses the trapezoidal method with xmu = 0.4, which damps
+step in the wake bench. Every run uses the trapezoidal method with xmu = 0.4, which damps
 that ringing: the wake bench at ff_hot gave 3.35 us with it, as with Gear, and no ringing.
+
+Transients still stopped at logic edges and supply ramps until a small capacitance was
+placed from every node to ground with ``cshunt``. With 10 fF the whole-circuit bench ran to
+its end at tt, ss_cold and ff_hot, but the start-up bench stopped during the VDDL ramp at tt
+(10.6 us, reported at a trim input's buffer) and at ff_hot (10.5 us, inside a kit buffer).
+Gear with 10 fF stopped at tt in the core's Q1 at the same ramp, and Gear with 1 fF stopped at
+ff_hot at 142 us in Q1. With 30 fF and the trapezoidal method the start-up bench ran at both
+corners, and a whole signoff run then finished every simulation at every corner and in every
+mismatch sample. Every run now uses ``reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f``.
+
+The extra capacitance loads every gate line as a wire would. The wake bench at ff_hot in the
+low range gave 3.76 us with 10 fF and 4.10 us with 30 fF, and the whole circuit's ready margin
+there fell from 1.35 us to 0.79 us. Figures are quoted with this setting.
 
 Sequencer leakage at ff_hot
 ---------------------------

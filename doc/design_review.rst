@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed against the specification before design, by hand calculation and
-from the kit's model cards. A second reading of the plan added S1 to S3. Each row gives
+from the kit's model cards. A second reading of the plan added S1 to S3, and the review of the first circuit added R13
+onward. Each row gives
 the failing case, its severity, the fix in the design and the bench or run that covers it.
 Rows whose bench is not built yet say so.
 
@@ -110,3 +111,19 @@ Rows whose bench is not built yet say so.
      - moderate
      - RANGE_IN and TRIM_IN are held in latches that close when WAKE rises.
      - The sequencer's logic bench changes both inputs between WAKE rising and EN rising.
+   * - R13
+     - Transients with logic edges stopped with a time step too small a nanosecond or two into
+       a clock, enable or supply edge, so the whole-circuit, start-up and sleep rows and most
+       DAC staircases were unmeasured, and ``make`` failed at its last step on a new clone.
+     - serious
+     - 30 fF from every node to ground (``cshunt``), with the trapezoidal method, xmu = 0.4,
+       reltol = 1e-4 and rshunt = 1e12, stated beside the figures in the README and the
+       design notes.
+     - A whole signoff run in which every simulation ran to its end at every corner and in
+       every mismatch sample.
+   * - R18
+     - ``make check`` failed on a new machine for want of pytest, which only .ci/run installed.
+     - moderate
+     - requirements.txt, installed with pip by ``make`` and ``make check`` before they run;
+       the Debian packages named in the README and installed by .ci/run where missing.
+     - ``make`` and ``make check`` in a fresh clone with an empty HOME.

@@ -55,35 +55,40 @@ The cells are device lists in cells/ with the reason for each size beside the de
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and before trim unless a row says otherwise. "CI run" is the `signoff run signoff/oribrix.toml` of this revision on a clean clone (its table is build/signoff/oribrix/spec/table.md). "Bench run" is `signoff sim signoff/oribrix.toml BENCH --corner C` of the same revision. Rows that are open are listed, with their reasons, in signoff/pending.
+Every figure below is from the schematic (no block is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of this revision, whole, on 8 cores (35 minutes), whose table is build/signoff/oribrix/spec/table.md. Every simulation in it ran to its end, with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method (see doc/design_notes.rst). Rows that are open are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Span error, -40 to 125 C, before trim | 2.5% | 0.72% | ss_cold, both ranges, 8.5 and 11.5 kOhm | CI run, span | met |
-| Span error under mismatch, 40 samples | 2.5% | 1.51% | tt | CI run, span | met |
-| Span error, stretch | 1% | 0.72% | ss_cold | CI run, span | met |
-| Trim DAC DNL under mismatch (from the extracted array) | 0.75 LSB | 0.14 LSB | 17 of 60 runs finished | CI run, dnl | open, schematic only |
-| Trim DAC monotonic under mismatch | step of 0 or more | 0.91 LSB smallest step | 17 of 60 runs finished | CI run, dnl | open |
-| Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.073% (after trim) | ss_cold, low range | CI run, trim | met |
-| Settling to 0.1% after enable | 5 us | 3.0 us | tt, low range, code 57 | bench run, wake | open (ff_hot not measured) |
-| Settling, stretch | 2 us | 2.3 us | high range, ss_cold and ff_hot | bench run, wake | not met |
-| Leg current, 0 to 1.4 V, high range | 0.2% | 0.016% | ss_cold and ff_hot | bench run, compliance | met |
-| Supply current beyond the excitation, tt | 50 uA | 44.6 uA | high range | bench run, supply | met |
-| Power-down current at 125 C | 1 uA | 1.92 uA | ff_hot, 1.89 uA of it the sequencer's leakage from VDDL (0.36 uA tt, 0.06 uA ss_cold) | bench runs, sleep | open |
-| CTAT loop phase margin | 60 deg | 71 deg | ff_hot (75 at tt, 85 at ss_cold) | bench runs, loop | met |
-| PTAT start-up, current ratio | 0.98 | not measured | every corner | bench runs, startup | open |
-| Whole circuit, leg error at tt | 2% | not measured | tt | bench run, top | open |
-| Sequencer bench and reset test | 0 failures, 0 unknown | 0 and 0 | Icarus, RTL and netlist | bench runs, logic and reset | met |
+| Whole circuit, leg error at ready, tt | 2% | 0.25% | tt, code 32, both ranges | signoff run, top | met |
+| Whole circuit, ready margin | 0 us or more | 0.79 us | ff_hot (1.54 us ss_cold, 1.82 us tt) | signoff run, top | met |
+| npn13G2 VCE, every state | 1.5 V | 0.83 V | ss_cold | signoff run, top | met |
+| Span error, -40 to 125 C, before trim | 2.5% | 0.72% | ss_cold, low range, 8.5 kOhm | signoff run, span | met |
+| Span error under mismatch, 40 samples | 2.5% | 1.51% | tt, low range, 11.5 kOhm, sample 6 | signoff run, span | met |
+| Span error, stretch | 1% | 0.72% | ss_cold | signoff run, span | met |
+| Trim DAC DNL under mismatch | 0.75 LSB | 0.16 LSB | ss_cold, low range, sample 2 | signoff run, dnl | met on the schematic; the extracted array is not drawn yet |
+| Trim DAC monotonic under mismatch | step of 0 or more | 0.84 LSB smallest step | ss_cold, low range, sample 2 | signoff run, dnl | met on the schematic |
+| Trim DAC LSB under mismatch | 0.09 to 0.11% | 0.1104% | ff_hot, low range, sample 2 | signoff run, dnl | open |
+| Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.49% and +3.02% | ss_cold, low range | signoff run, dnl | met |
+| Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.073% (after trim) | ss_cold, low range, sample 4 | signoff run, trim | met |
+| Imbalance left by the code search at 27 C | 0.1% | 2.56% (after trim) | ff_hot, low range, sample 4; 0.05% or less in the other 59 runs | signoff run, trim | open |
+| Settling to 0.1% after enable | 5 us | 4.10 us | ff_hot, low range | signoff run, wake | met |
+| Settling, stretch | 2 us | 4.10 us | ff_hot, low range (2.57 us at best, high range) | signoff run, wake | not met |
+| Leg current, 0 to 1.4 V, high range | 0.2% | 0.016% | ss_cold | signoff run, compliance | met |
+| Supply current beyond the excitation, tt | 50 uA | 44.6 uA | high range (32.0 uA low range) | signoff run, supply | met |
+| Power-down current at 125 C | 1 uA | 1.91 uA | ff_hot, 1.89 uA of it the sequencer's leakage from VDDL (0.36 uA tt, 0.06 uA ss_cold) | signoff run, sleep | open |
+| CTAT loop phase margin | 60 deg | 68 deg | ff_hot (71 at tt, 79 at ss_cold) | signoff run, loop | met |
+| PTAT start-up, current ratio | 0.98 | 0.00045 | ss_cold (1.00 at tt and ff_hot) | signoff run, startup | open |
+| Sequencer bench and reset test | 0 failures, 0 unknown | 0 and 0 | Icarus, RTL and netlist | signoff run, logic and reset | met |
 
-The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span).
+The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span, of the revision before cshunt was added). The signoff run gives I_HOT as 387 nA at 125 C (tt, low range, 8.5 kOhm).
 
-The open rows share one cause so far. Transients in which the core wakes from zero current, or in which many logic edges pass (the whole-circuit run, the DAC and trim staircases at ss_cold and ff_hot, the start-up sequences), often stop in ngspice with a time step too small, reported in one of the core's npn13G2. The settings tried are in doc/design_notes.rst.
+The 30 fF that cshunt puts on every node loads the gate lines too. The wake bench at ff_hot in the low range gave 3.76 us with 10 fF and 4.10 us with 30 fF (bench runs of this revision), so the setting moves the settling figures by about a tenth at that corner.
 
 ## Set-up
 
-`signoff` is a tool that the project needs, installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. The kit is expected under PDK_ROOT (default /opt/pdk), with ngspice 45, xschem, Yosys and Icarus Verilog 13 on the PATH.
+`signoff` is a tool that the project needs, installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. The kit is expected under PDK_ROOT (default /opt/pdk), with ngspice 45, xschem, Yosys and Icarus Verilog 13 on the PATH. The Debian packages make, python3, python3-pip and git are needed as well.
 
-    make          # schematics, netlists, synthesis, and the whole-circuit bench at tt
-    make check    # the pytest suite, then signoff run on every configuration in signoff/
+    make          # Python packages, netlists, synthesis, and the whole-circuit bench at tt
+    make check    # Python packages, the pytest suite, then signoff run on every configuration in signoff/
 
-.ci/run installs the Python packages it uses and calls `make check`. Rows and parts not met or not built yet are listed in signoff/pending, which CI prints.
+Both commands install the Python packages of requirements.txt with pip first. .ci/run installs the Debian packages where they are missing and calls `make check`. Rows and parts not met or not built yet are listed in signoff/pending, which CI prints.
