@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all requirements netlists schematics top check test signoff clean
 .DELETE_ON_ERROR:
 
-all: requirements netlists wake_seq_synth top
+all: netlists wake_seq_synth top
 
 include synth/synth.mk
 
