@@ -89,9 +89,10 @@ ff_hot at 142 us in Q1. With 30 fF and the trapezoidal method the start-up bench
 corners, and a whole signoff run then finished every simulation at every corner and in every
 mismatch sample. Every run now uses ``reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f``.
 
-The extra capacitance loads every gate line as a wire would. The wake bench at ff_hot in the
-low range gave 3.76 us with 10 fF and 4.10 us with 30 fF, and the whole circuit's ready margin
-there fell from 1.35 us to 0.79 us. Figures are quoted with this setting.
+The extra capacitance loads every gate line as a wire would. At ff_hot the wake bench gave
+3.76 us in the low range and the whole circuit a ready margin of 1.35 us with 10 fF (bench
+runs), against 4.10 us and 0.79 us with 30 fF (signoff run). Figures are quoted with this
+setting.
 
 Sequencer leakage at ff_hot
 ---------------------------

@@ -2,10 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the specification before design, by hand calculation and
-from the kit's model cards. A second reading of the plan added S1 to S3, and the review of the first circuit added R13
-onward. Each row gives
-the failing case, its severity, the fix in the design and the bench or run that covers it.
-Rows whose bench is not built yet say so.
+from the kit's model cards. A second reading of the plan added S1 to S3, and the review of
+the first circuit added R13 onward. Each row gives the failing case, its severity, the fix
+in the design and the bench or run that covers it. Rows whose bench is not built yet say so.
 
 .. list-table::
    :header-rows: 1

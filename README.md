@@ -82,7 +82,7 @@ Every figure below is from the schematic (no block is drawn yet) and before trim
 
 The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span, of the revision before cshunt was added). The signoff run gives I_HOT as 387 nA at 125 C (tt, low range, 8.5 kOhm).
 
-The 30 fF that cshunt puts on every node loads the gate lines too. The wake bench at ff_hot in the low range gave 3.76 us with 10 fF and 4.10 us with 30 fF (bench runs of this revision), so the setting moves the settling figures by about a tenth at that corner.
+The 30 fF that cshunt puts on every node loads the gate lines too. The wake bench at ff_hot in the low range gave 3.76 us with 10 fF (bench run) and 4.10 us with 30 fF (signoff run), so the setting moves the settling figures by about a tenth at that corner.
 
 ## Set-up
 
