@@ -3,18 +3,12 @@ KIT_XSCHEM := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
 CELLS := ptat_core ctat_core ctat_ota sum_mirror output_legs trim_dac level_shifter
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all requirements netlists schematics top check test signoff clean
+.PHONY: all requirements netlists top check test signoff pictures clean
 .DELETE_ON_ERROR:
 
 all: netlists wake_seq_synth top
 
 include synth/synth.mk
-
-# schematics are placed from the device lists and committed
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch xschem/%.sym &: cells/%.spice tools/draw_schematic.py
-	python3 tools/draw_schematic.py $< --out xschem --library $(KIT_XSCHEM)
 
 # xschem needs its own folder under HOME, and several at once need undo in memory
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -41,3 +35,12 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# the leaf picture in the documents, rendered in batch from the drawn schematic
+pictures: doc/ptat_core.png
+
+doc/ptat_core.png: xschem/ptat_core.sch xschem/ptat_core.sym
+	@mkdir -p $(HOME)/.xschem build/pictures
+	cd xschem && xschem -q -x --preinit 'set dark_colorscheme 0' --rcfile $(KIT_XSCHEM)/xschemrc --tcl 'set undo_type memory' \
+	  --command 'xschem print svg ../build/pictures/ptat_core.svg 2000 700 -580 -600 2220 380; exit' ptat_core.sch
+	rsvg-convert -b white build/pictures/ptat_core.svg -o $@

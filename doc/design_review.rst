@@ -120,6 +120,17 @@ in the design and the bench or run that covers it. Rows whose bench is not built
        design notes.
      - A whole signoff run in which every simulation ran to its end at every corner and in
        every mismatch sample.
+   * - R14
+     - The leaf schematics were written by a program from device lists, 216 symbols in
+       ptat_core with no wire and every pin a label, so no mirror, pair or cascode could be
+       seen in xschem.
+     - serious
+     - The seven leaves drawn in xschem as the sources, with wires for the signal paths and
+       labels for supplies and long bias lines. The writer and the device lists are removed.
+     - The netlists from the drawings against those from the device lists: device lines
+       sorted with instance names and bus brackets dropped, identical for all seven cells,
+       and Netgen under the kit's setup matched each pair uniquely with no property error.
+       The figures of a whole signoff run against those of the run before.
    * - R18
      - ``make check`` failed on a new machine for want of pytest, which only .ci/run installed.
      - moderate

@@ -8,7 +8,7 @@ the hv NMOS pull-downs of a cross-coupled hv PMOS latch, and two gated output
 stages give both phases at full VDD swing. A detector in the VDD domain holds
 OUT low and OUT_B high while VDDL is absent. In every settled state the only
 current is device leakage and a detector pull-up chain of about 0.1 nA at
-ff_hot. The netlist is ``cells/level_shifter.spice``.
+ff_hot. The schematic is ``xschem/level_shifter.sch``.
 
 Ports
 -----

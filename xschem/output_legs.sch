@@ -4,227 +4,205 @@ K {}
 V {}
 S {}
 E {}
-T {output_legs, placed by tools/draw_schematic.py from cells/output_legs.spice} -400 -300 0 0 0.4 0.4 {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=VSS}
-C {iopin.sym} -400 80 0 0 {name=p2 lab=EN}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=RANGE}
-C {iopin.sym} -400 160 0 0 {name=p4 lab=RANGE_B}
-C {iopin.sym} -400 200 0 0 {name=p5 lab=LG}
-C {iopin.sym} -400 240 0 0 {name=p6 lab=IFS_L}
-C {iopin.sym} -400 280 0 0 {name=p7 lab=PCL}
-C {iopin.sym} -400 320 0 0 {name=p8 lab=LEG_A}
-C {iopin.sym} -400 360 0 0 {name=p9 lab=LEG_B}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RR1 w=2u l=920u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l0 lab=VDD}
-C {lab_pin.sym} 0 30 0 0 {name=l1 lab=SR1}
-T {reference diode, four sections, three only in the high range
-a tenth of a leg section, 120k drops 0.3 V at 2.5 uA} -60 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=MR1 w=1.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 30 0 1 {name=l2 lab=DR1}
-C {lab_pin.sym} 400 0 0 0 {name=l3 lab=LG}
-C {lab_pin.sym} 440 -30 0 1 {name=l4 lab=SR1}
-C {lab_pin.sym} 440 0 0 1 {name=l5 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MR1C w=1.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 30 0 1 {name=l6 lab=LG}
-C {lab_pin.sym} 820 0 0 0 {name=l7 lab=PCL}
-C {lab_pin.sym} 860 -30 0 1 {name=l8 lab=DR1}
-C {lab_pin.sym} 860 0 0 1 {name=l9 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=RR2 w=2u l=920u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 1260 -30 0 0 {name=l10 lab=VDD}
-C {lab_pin.sym} 1260 30 0 0 {name=l11 lab=SR2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MR2 w=1.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 30 0 1 {name=l12 lab=DR2}
-C {lab_pin.sym} 1660 0 0 0 {name=l13 lab=LG}
-C {lab_pin.sym} 1700 -30 0 1 {name=l14 lab=SR2}
-C {lab_pin.sym} 1700 0 0 1 {name=l15 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MR2C w=1.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 30 0 1 {name=l16 lab=LG}
-C {lab_pin.sym} 2080 0 0 0 {name=l17 lab=PCH}
-C {lab_pin.sym} 2120 -30 0 1 {name=l18 lab=DR2}
-C {lab_pin.sym} 2120 0 0 1 {name=l19 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RR3 w=2u l=920u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l20 lab=VDD}
-C {lab_pin.sym} 0 290 0 0 {name=l21 lab=SR3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MR3 w=1.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 290 0 1 {name=l22 lab=DR3}
-C {lab_pin.sym} 400 260 0 0 {name=l23 lab=LG}
-C {lab_pin.sym} 440 230 0 1 {name=l24 lab=SR3}
-C {lab_pin.sym} 440 260 0 1 {name=l25 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=MR3C w=1.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 290 0 1 {name=l26 lab=LG}
-C {lab_pin.sym} 820 260 0 0 {name=l27 lab=PCH}
-C {lab_pin.sym} 860 230 0 1 {name=l28 lab=DR3}
-C {lab_pin.sym} 860 260 0 1 {name=l29 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1260 260 0 0 {name=RR4 w=2u l=920u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 1260 230 0 0 {name=l30 lab=VDD}
-C {lab_pin.sym} 1260 290 0 0 {name=l31 lab=SR4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 260 0 0 {name=MR4 w=1.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 290 0 1 {name=l32 lab=DR4}
-C {lab_pin.sym} 1660 260 0 0 {name=l33 lab=LG}
-C {lab_pin.sym} 1700 230 0 1 {name=l34 lab=SR4}
-C {lab_pin.sym} 1700 260 0 1 {name=l35 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 260 0 0 {name=MR4C w=1.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 290 0 1 {name=l36 lab=LG}
-C {lab_pin.sym} 2080 260 0 0 {name=l37 lab=PCH}
-C {lab_pin.sym} 2120 230 0 1 {name=l38 lab=DR4}
-C {lab_pin.sym} 2120 260 0 1 {name=l39 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RA1 w=4u l=184u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 490 0 0 {name=l40 lab=VDD}
-C {lab_pin.sym} 0 550 0 0 {name=l41 lab=SA1}
-T {leg a, four sections of 25 uA
-12k degeneration, 0.3 V, so the leg ratio rests on rppd matching; 4 um wide for 0.25% width mismatch} -60 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 520 0 0 {name=MA1 w=15u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 550 0 1 {name=l42 lab=DA1}
-C {lab_pin.sym} 400 520 0 0 {name=l43 lab=LG}
-C {lab_pin.sym} 440 490 0 1 {name=l44 lab=SA1}
-C {lab_pin.sym} 440 520 0 1 {name=l45 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=MA1C w=15u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 550 0 1 {name=l46 lab=LEG_A}
-C {lab_pin.sym} 820 520 0 0 {name=l47 lab=PCL}
-C {lab_pin.sym} 860 490 0 1 {name=l48 lab=DA1}
-C {lab_pin.sym} 860 520 0 1 {name=l49 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1260 520 0 0 {name=RA2 w=4u l=184u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 1260 490 0 0 {name=l50 lab=VDD}
-C {lab_pin.sym} 1260 550 0 0 {name=l51 lab=SA2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 520 0 0 {name=MA2 w=15u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 550 0 1 {name=l52 lab=DA2}
-C {lab_pin.sym} 1660 520 0 0 {name=l53 lab=LG}
-C {lab_pin.sym} 1700 490 0 1 {name=l54 lab=SA2}
-C {lab_pin.sym} 1700 520 0 1 {name=l55 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=MA2C w=15u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 550 0 1 {name=l56 lab=LEG_A}
-C {lab_pin.sym} 2080 520 0 0 {name=l57 lab=PCH}
-C {lab_pin.sym} 2120 490 0 1 {name=l58 lab=DA2}
-C {lab_pin.sym} 2120 520 0 1 {name=l59 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RA3 w=4u l=184u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 750 0 0 {name=l60 lab=VDD}
-C {lab_pin.sym} 0 810 0 0 {name=l61 lab=SA3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 780 0 0 {name=MA3 w=15u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 810 0 1 {name=l62 lab=DA3}
-C {lab_pin.sym} 400 780 0 0 {name=l63 lab=LG}
-C {lab_pin.sym} 440 750 0 1 {name=l64 lab=SA3}
-C {lab_pin.sym} 440 780 0 1 {name=l65 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 780 0 0 {name=MA3C w=15u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 810 0 1 {name=l66 lab=LEG_A}
-C {lab_pin.sym} 820 780 0 0 {name=l67 lab=PCH}
-C {lab_pin.sym} 860 750 0 1 {name=l68 lab=DA3}
-C {lab_pin.sym} 860 780 0 1 {name=l69 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1260 780 0 0 {name=RA4 w=4u l=184u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 1260 750 0 0 {name=l70 lab=VDD}
-C {lab_pin.sym} 1260 810 0 0 {name=l71 lab=SA4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 780 0 0 {name=MA4 w=15u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 810 0 1 {name=l72 lab=DA4}
-C {lab_pin.sym} 1660 780 0 0 {name=l73 lab=LG}
-C {lab_pin.sym} 1700 750 0 1 {name=l74 lab=SA4}
-C {lab_pin.sym} 1700 780 0 1 {name=l75 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 780 0 0 {name=MA4C w=15u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 810 0 1 {name=l76 lab=LEG_A}
-C {lab_pin.sym} 2080 780 0 0 {name=l77 lab=PCH}
-C {lab_pin.sym} 2120 750 0 1 {name=l78 lab=DA4}
-C {lab_pin.sym} 2120 780 0 1 {name=l79 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RB1 w=4u l=190.13u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l80 lab=VDD}
-C {lab_pin.sym} 0 1070 0 0 {name=l81 lab=SB1}
-T {leg b main part, 30/31 of leg a so that dac code 32 balances
-width scaled down and resistor length up by 31/30} -60 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=MB1 w=14.52u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1070 0 1 {name=l82 lab=DB1}
-C {lab_pin.sym} 400 1040 0 0 {name=l83 lab=LG}
-C {lab_pin.sym} 440 1010 0 1 {name=l84 lab=SB1}
-C {lab_pin.sym} 440 1040 0 1 {name=l85 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=MB1C w=14.52u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1070 0 1 {name=l86 lab=LEG_B}
-C {lab_pin.sym} 820 1040 0 0 {name=l87 lab=PCL}
-C {lab_pin.sym} 860 1010 0 1 {name=l88 lab=DB1}
-C {lab_pin.sym} 860 1040 0 1 {name=l89 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1260 1040 0 0 {name=RB2 w=4u l=190.13u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 1260 1010 0 0 {name=l90 lab=VDD}
-C {lab_pin.sym} 1260 1070 0 0 {name=l91 lab=SB2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1040 0 0 {name=MB2 w=14.52u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1070 0 1 {name=l92 lab=DB2}
-C {lab_pin.sym} 1660 1040 0 0 {name=l93 lab=LG}
-C {lab_pin.sym} 1700 1010 0 1 {name=l94 lab=SB2}
-C {lab_pin.sym} 1700 1040 0 1 {name=l95 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1040 0 0 {name=MB2C w=14.52u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1070 0 1 {name=l96 lab=LEG_B}
-C {lab_pin.sym} 2080 1040 0 0 {name=l97 lab=PCH}
-C {lab_pin.sym} 2120 1010 0 1 {name=l98 lab=DB2}
-C {lab_pin.sym} 2120 1040 0 1 {name=l99 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 1300 0 0 {name=RB3 w=4u l=190.13u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l100 lab=VDD}
-C {lab_pin.sym} 0 1330 0 0 {name=l101 lab=SB3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1300 0 0 {name=MB3 w=14.52u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1330 0 1 {name=l102 lab=DB3}
-C {lab_pin.sym} 400 1300 0 0 {name=l103 lab=LG}
-C {lab_pin.sym} 440 1270 0 1 {name=l104 lab=SB3}
-C {lab_pin.sym} 440 1300 0 1 {name=l105 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1300 0 0 {name=MB3C w=14.52u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1330 0 1 {name=l106 lab=LEG_B}
-C {lab_pin.sym} 820 1300 0 0 {name=l107 lab=PCH}
-C {lab_pin.sym} 860 1270 0 1 {name=l108 lab=DB3}
-C {lab_pin.sym} 860 1300 0 1 {name=l109 lab=VDD}
-C {sg13g2_pr/rppd.sym} 1260 1300 0 0 {name=RB4 w=4u l=190.13u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 1260 1270 0 0 {name=l110 lab=VDD}
-C {lab_pin.sym} 1260 1330 0 0 {name=l111 lab=SB4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1300 0 0 {name=MB4 w=14.52u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1330 0 1 {name=l112 lab=DB4}
-C {lab_pin.sym} 1660 1300 0 0 {name=l113 lab=LG}
-C {lab_pin.sym} 1700 1270 0 1 {name=l114 lab=SB4}
-C {lab_pin.sym} 1700 1300 0 1 {name=l115 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1300 0 0 {name=MB4C w=14.52u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1330 0 1 {name=l116 lab=LEG_B}
-C {lab_pin.sym} 2080 1300 0 0 {name=l117 lab=PCH}
-C {lab_pin.sym} 2120 1270 0 1 {name=l118 lab=DB4}
-C {lab_pin.sym} 2120 1300 0 1 {name=l119 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RL w=2u l=920u m=1 b=0 body=VSS model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 1530 0 0 {name=l120 lab=VDD}
-C {lab_pin.sym} 0 1590 0 0 {name=l121 lab=SL}
-T {cascode bias, range independent because every section carries the same current
-same drop as a reference section} -60 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1560 0 0 {name=MCB w=1u l=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1590 0 1 {name=l122 lab=PCL}
-C {lab_pin.sym} 400 1560 0 0 {name=l123 lab=PCL}
-C {lab_pin.sym} 440 1530 0 1 {name=l124 lab=SL}
-C {lab_pin.sym} 440 1560 0 1 {name=l125 lab=VDD}
-T {w/l a ninth of the reference device, about three overdrives} 360 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1560 0 0 {name=MS1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1590 0 1 {name=l126 lab=PCH}
-C {lab_pin.sym} 820 1560 0 0 {name=l127 lab=RANGE_B}
-C {lab_pin.sym} 860 1530 0 1 {name=l128 lab=PCL}
-C {lab_pin.sym} 860 1560 0 1 {name=l129 lab=VDD}
-T {range switch on the cascode gates} 780 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1560 0 0 {name=MS2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1590 0 1 {name=l130 lab=PCH}
-C {lab_pin.sym} 1240 1560 0 0 {name=l131 lab=RANGE}
-C {lab_pin.sym} 1280 1530 0 1 {name=l132 lab=VDD}
-C {lab_pin.sym} 1280 1560 0 1 {name=l133 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1560 0 0 {name=MFR w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1590 0 1 {name=l134 lab=IFS_L}
-C {lab_pin.sym} 1660 1560 0 0 {name=l135 lab=LG}
-C {lab_pin.sym} 1700 1530 0 1 {name=l136 lab=VDD}
-C {lab_pin.sym} 1700 1560 0 1 {name=l137 lab=VDD}
-T {fast start of the leg gate line
-small replica against the 1 uA threshold on ifs_l} 1620 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1560 0 0 {name=MFB w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1590 0 1 {name=l138 lab=LG}
-C {lab_pin.sym} 2080 1560 0 0 {name=l139 lab=IFS_L}
-C {lab_pin.sym} 2120 1530 0 1 {name=l140 lab=VSS}
-C {lab_pin.sym} 2120 1560 0 1 {name=l141 lab=VDD}
-T {pulls the line down while the replica is below threshold} 2040 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=MOFF1 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1850 0 1 {name=l142 lab=LG}
-C {lab_pin.sym} -20 1820 0 0 {name=l143 lab=EN}
-C {lab_pin.sym} 20 1790 0 1 {name=l144 lab=VDD}
-C {lab_pin.sym} 20 1820 0 1 {name=l145 lab=VDD}
-T {sleep clamps} -60 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1820 0 0 {name=MOFF2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1850 0 1 {name=l146 lab=PCL}
-C {lab_pin.sym} 400 1820 0 0 {name=l147 lab=EN}
-C {lab_pin.sym} 440 1790 0 1 {name=l148 lab=VDD}
-C {lab_pin.sym} 440 1820 0 1 {name=l149 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1820 0 0 {name=MOFF3 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1850 0 1 {name=l150 lab=IFS_L}
-C {lab_pin.sym} 820 1820 0 0 {name=l151 lab=EN}
-C {lab_pin.sym} 860 1790 0 1 {name=l152 lab=VDD}
-C {lab_pin.sym} 860 1820 0 1 {name=l153 lab=VDD}
+N -1200 -400 2700 -400 {lab=VDD}
+N 20 -400 20 -350 {lab=VDD}
+N 20 -290 20 -230 {lab=SR1}
+N -20 -200 -20 -130 {lab=LG}
+N 20 -200 100 -200 {lab=VDD}
+N 20 -170 20 -70 {lab=DR1}
+N -20 -40 -20 30 {lab=PCL}
+N 20 -40 100 -40 {lab=VDD}
+N 20 -10 20 120 {lab=LG}
+N 380 -400 380 -350 {lab=VDD}
+N 380 -290 380 -230 {lab=SR[2:4]}
+N 340 -200 340 -130 {lab=LG}
+N 380 -200 460 -200 {lab=VDD}
+N 380 -170 380 -70 {lab=DR[2:4]}
+N 340 -40 340 60 {lab=PCH}
+N 380 -40 460 -40 {lab=VDD}
+N 380 -10 380 120 {lab=LG}
+N -80 120 380 120 {lab=LG}
+N -80 -130 -80 120 {lab=LG}
+N -80 120 -80 300 {lab=LG}
+N -680 -130 1940 -130 {lab=LG}
+N -20 30 2880 30 {lab=PCL}
+N 340 60 1940 60 {lab=PCH}
+N 820 -400 820 -350 {lab=VDD}
+N 820 -290 820 -230 {lab=SA1}
+N 780 -200 780 -130 {lab=LG}
+N 820 -200 900 -200 {lab=VDD}
+N 820 -170 820 -70 {lab=DA1}
+N 780 -40 780 30 {lab=PCL}
+N 820 -40 900 -40 {lab=VDD}
+N 820 -10 820 120 {lab=LEG_A}
+N 1180 -400 1180 -350 {lab=VDD}
+N 1180 -290 1180 -230 {lab=SA[2:4]}
+N 1140 -200 1140 -130 {lab=LG}
+N 1180 -200 1260 -200 {lab=VDD}
+N 1180 -170 1180 -70 {lab=DA[2:4]}
+N 1140 -40 1140 60 {lab=PCH}
+N 1180 -40 1260 -40 {lab=VDD}
+N 1180 -10 1180 120 {lab=LEG_A}
+N 820 120 1180 120 {lab=LEG_A}
+N 1000 120 1000 300 {lab=LEG_A}
+N 1620 -400 1620 -350 {lab=VDD}
+N 1620 -290 1620 -230 {lab=SB1}
+N 1580 -200 1580 -130 {lab=LG}
+N 1620 -200 1700 -200 {lab=VDD}
+N 1620 -170 1620 -70 {lab=DB1}
+N 1580 -40 1580 30 {lab=PCL}
+N 1620 -40 1700 -40 {lab=VDD}
+N 1620 -10 1620 120 {lab=LEG_B}
+N 1980 -400 1980 -350 {lab=VDD}
+N 1980 -290 1980 -230 {lab=SB[2:4]}
+N 1940 -200 1940 -130 {lab=LG}
+N 1980 -200 2060 -200 {lab=VDD}
+N 1980 -170 1980 -70 {lab=DB[2:4]}
+N 1940 -40 1940 60 {lab=PCH}
+N 1980 -40 2060 -40 {lab=VDD}
+N 1980 -10 1980 120 {lab=LEG_B}
+N 1620 120 1980 120 {lab=LEG_B}
+N 1800 120 1800 300 {lab=LEG_B}
+N 2420 -400 2420 -350 {lab=VDD}
+N 2420 -290 2420 -230 {lab=SL}
+N 2380 -200 2380 30 {lab=PCL}
+N 2420 -200 2500 -200 {lab=VDD}
+N 2420 -170 2420 30 {lab=PCL}
+N 2700 -400 2700 -230 {lab=VDD}
+N 2700 -200 2780 -200 {lab=VDD}
+N 2700 -170 2700 30 {lab=PCL}
+N -240 -400 -240 -230 {lab=VDD}
+N -240 -200 -160 -200 {lab=VDD}
+N -240 -170 -240 -130 {lab=LG}
+N -400 -130 -400 -70 {lab=LG}
+N -400 -40 -320 -40 {lab=VDD}
+N -400 -10 -400 300 {lab=VSS}
+N -720 -400 -720 -230 {lab=VDD}
+N -720 -200 -800 -200 {lab=VDD}
+N -680 -200 -680 -130 {lab=LG}
+N -720 -170 -720 -40 {lab=IFS_L}
+N -1200 -40 -440 -40 {lab=IFS_L}
+N -1040 -400 -1040 -230 {lab=VDD}
+N -1040 -200 -960 -200 {lab=VDD}
+N -1040 -170 -1040 -40 {lab=IFS_L}
+N -1200 -200 -1080 -200 {lab=EN}
+N -1200 100 -980 100 {lab=RANGE}
+N -940 70 -940 50 {lab=VDD}
+N -940 100 -860 100 {lab=VDD}
+N -940 130 -940 180 {lab=PCH}
+N -940 150 -840 150 {lab=PCH}
+N -940 210 -860 210 {lab=VDD}
+N -940 240 -940 270 {lab=PCL}
+N -1200 210 -980 210 {lab=RANGE_B}
+C {iopin.sym} -1200 -400 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -400 300 1 0 {name=p2 lab=VSS}
+C {iopin.sym} -1200 -200 0 1 {name=p3 lab=EN}
+C {iopin.sym} -1200 100 0 1 {name=p4 lab=RANGE}
+C {iopin.sym} -1200 210 0 1 {name=p5 lab=RANGE_B}
+C {iopin.sym} -80 300 1 0 {name=p6 lab=LG}
+C {iopin.sym} -1200 -40 0 1 {name=p7 lab=IFS_L}
+C {iopin.sym} 2880 30 0 0 {name=p8 lab=PCL}
+C {iopin.sym} 1000 300 1 0 {name=p9 lab=LEG_A}
+C {iopin.sym} 1800 300 1 0 {name=p10 lab=LEG_B}
+T {reference diode} -40 -480 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=RR1 w=2u l=920u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+T {120k, 0.3 v at 2.5 ua} 160 -330 0 0 0.2 0.2 {}
+C {lab_wire.sym} 20 -240 0 0 {name=l1 lab=SR1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MR1 w=1.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -200 0 1 {name=l2 lab=VDD}
+T {a tenth of a leg section} 170 -210 0 0 0.2 0.2 {}
+C {lab_wire.sym} 20 -90 0 0 {name=l3 lab=DR1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -40 0 0 {name=MR1C w=1.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 -40 0 1 {name=l4 lab=VDD}
+T {cascode on pcl} 170 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 380 -320 0 0 {name=RR[2:4] w=2u l=920u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+T {as section 1} 520 -330 0 0 0.2 0.2 {}
+C {lab_wire.sym} 380 -240 0 0 {name=l5 lab=SR[2:4]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 -200 0 0 {name=MR[2:4] w=1.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -200 0 1 {name=l6 lab=VDD}
+T {high range only} 530 -210 0 0 0.2 0.2 {}
+C {lab_wire.sym} 380 -90 0 0 {name=l7 lab=DR[2:4]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 -40 0 0 {name=MRC[2:4] w=1.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -40 0 1 {name=l8 lab=VDD}
+T {cascode on pch} 530 -50 0 0 0.2 0.2 {}
+C {lab_wire.sym} 600 -130 0 0 {name=l9 lab=LG}
+T {leg a} 760 -480 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 820 -320 0 0 {name=RA1 w=4u l=184u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+T {12k, 0.3 v degeneration} 960 -330 0 0 0.2 0.2 {}
+C {lab_wire.sym} 820 -240 0 0 {name=l10 lab=SA1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MA1 w=15u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -200 0 1 {name=l11 lab=VDD}
+T {25 ua a section} 970 -210 0 0 0.2 0.2 {}
+C {lab_wire.sym} 820 -90 0 0 {name=l12 lab=DA1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -40 0 0 {name=MA1C w=15u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -40 0 1 {name=l13 lab=VDD}
+T {cascode on pcl} 970 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1180 -320 0 0 {name=RA[2:4] w=4u l=184u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+T {4 um wide against width mismatch} 1320 -330 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1180 -240 0 0 {name=l14 lab=SA[2:4]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -200 0 0 {name=MA[2:4] w=15u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 -200 0 1 {name=l15 lab=VDD}
+T {25 ua a section} 1330 -210 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1180 -90 0 0 {name=l16 lab=DA[2:4]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -40 0 0 {name=MAC[2:4] w=15u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 -40 0 1 {name=l17 lab=VDD}
+T {cascode on pch} 1330 -50 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1400 60 0 0 {name=l18 lab=PCH}
+T {leg b, 30/31 of leg a} 1560 -480 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 1620 -320 0 0 {name=RB1 w=4u l=190.13u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+T {length up by 31/30} 1760 -330 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1620 -240 0 0 {name=l19 lab=SB1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MB1 w=14.52u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -200 0 1 {name=l20 lab=VDD}
+T {width down by 31/30} 1770 -210 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1620 -90 0 0 {name=l21 lab=DB1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -40 0 0 {name=MB1C w=14.52u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -40 0 1 {name=l22 lab=VDD}
+T {cascode on pcl} 1770 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1980 -320 0 0 {name=RB[2:4] w=4u l=190.13u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+T {length up by 31/30} 2120 -330 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1980 -240 0 0 {name=l23 lab=SB[2:4]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -200 0 0 {name=MB[2:4] w=14.52u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 -200 0 1 {name=l24 lab=VDD}
+T {width down by 31/30} 2130 -210 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1980 -90 0 0 {name=l25 lab=DB[2:4]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -40 0 0 {name=MBC[2:4] w=14.52u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 -40 0 1 {name=l26 lab=VDD}
+T {cascode on pch} 2130 -50 0 0 0.2 0.2 {}
+T {cascode bias} 2360 -480 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 2420 -320 0 0 {name=RL w=2u l=920u m=1 b=0 body=VSS model=rppd spiceprefix=X}
+T {same drop as a reference section} 2560 -330 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2420 -240 0 0 {name=l27 lab=SL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -200 0 0 {name=MCB w=1u l=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2500 -200 0 1 {name=l28 lab=VDD}
+T {a ninth of the reference w/l} 2440 -110 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2580 30 0 0 {name=l29 lab=PCL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2680 -200 0 0 {name=MOFF2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 -200 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} 2660 -200 0 0 {name=l31 lab=EN}
+T {sleep clamp} 2720 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -260 -200 0 0 {name=MOFF1 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 -200 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} -280 -200 0 0 {name=l33 lab=EN}
+T {sleep clamp} -220 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1060 -200 0 0 {name=MOFF3 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -960 -200 0 1 {name=l34 lab=VDD}
+T {sleep clamp} -1020 -290 0 0 0.2 0.2 {}
+T {fast start} -760 -480 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -200 0 1 {name=MFR w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -800 -200 0 0 {name=l35 lab=VDD}
+T {small replica, 1 ua threshold} -660 -290 0 0 0.2 0.2 {}
+C {lab_wire.sym} -580 -40 0 0 {name=l36 lab=IFS_L}
+C {sg13g2_pr/sg13_hv_pmos.sym} -420 -40 2 1 {name=MFB w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 -40 0 1 {name=l37 lab=VDD}
+T {pulls lg down below threshold} -370 10 0 0 0.2 0.2 {}
+T {range switch} -1190 0 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -960 100 0 0 {name=MS2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -940 50 0 0 {name=l38 lab=VDD}
+C {lab_pin.sym} -860 100 0 1 {name=l39 lab=VDD}
+T {pch to vdd, low range} -790 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} -840 150 0 1 {name=l40 lab=PCH}
+C {sg13g2_pr/sg13_hv_pmos.sym} -960 210 2 1 {name=MS1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -860 210 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} -940 270 0 0 {name=l42 lab=PCL}
+T {pch to pcl, high range} -790 200 0 0 0.2 0.2 {}

@@ -51,7 +51,7 @@ RANGE_IN and TRIM_IN are held in latches that close when WAKE rises, so a change
 | trim_dac | 63 long PMOS units (0.5 by 20 um) in binary groups steered to LEG_B or to ground, 32-unit diode, fast start of the gate line | LSB 0.1% of the leg |
 | level_shifter | VDDL to VDD with both phases, held low while VDDL is absent | under 2 nA static |
 
-The cells are device lists in cells/ with the reason for each size beside the device. tools/draw_schematic.py places them as xschem schematics and symbols in xschem/ (generated and committed), and the build netlists those schematics with xschem. The SPICE levels above them are spice/ctat_gen.spice, spice/oribrix_core.spice and spice/oribrix.spice. rtl/wake_seq.sv is synthesised by Yosys to sg13g2_stdcell and written as SPICE, so the whole-circuit bench runs it at transistor level.
+Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size beside the device, and the build netlists those schematics with xschem into build/xschem/. The drawings are the sources: the symbols beside them set the order of each subcircuit's ports. Repeated units (the DAC's units and diode, the legs' sections, the copies of I_REF and I_DREF, Q2) are xschem instance arrays, and each element netlists as its own instance so that it takes its own mismatch draw. doc/ptat_core.png is the PTAT core's sheet, rendered in batch by `make pictures` (xschem's SVG export and rsvg-convert from Debian's librsvg2-bin). The SPICE levels above them are spice/ctat_gen.spice, spice/oribrix_core.spice and spice/oribrix.spice. rtl/wake_seq.sv is synthesised by Yosys to sg13g2_stdcell and written as SPICE, so the whole-circuit bench runs it at transistor level.
 
 ## Results
 
