@@ -32,7 +32,8 @@ edges (the whole circuit, the DAC staircase, the start-up sequences) stopped wit
 too small in those devices. Two and sixteen units failed in the same way, while one and eight
 ran the benches. The core is back at one and eight units. After the PTAT share and the I_HOT
 copy were fitted again for it, the worst of forty samples at tt was 1.51%, inside the 2.5%
-row, although the delta-VBE spread of a single unit still dominates the mismatch.
+row, although the delta-VBE spread of a single unit still dominates the mismatch. On the drawn schematics, whose
+netlists draw the samples on other devices, the same forty-sample run gives up to 2.19%.
 
 NaN from HBT self-heating in sleep
 ----------------------------------

@@ -55,7 +55,7 @@ Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size b
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of this revision, whole, on 8 cores (35 minutes), whose table is build/signoff/oribrix/spec/table.md. Every simulation in it ran to its end, with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method (see doc/design_notes.rst). Rows that are open are listed, with their reasons, in signoff/pending.
+Every figure below is from the drawn xschem schematics (no layout is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of this revision, whole, on 8 cores (35 minutes), whose table is build/signoff/oribrix/spec/table.md. It ran with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method (see doc/design_notes.rst). Every transient in it ran to its end, and one dc operating point was not found (see the imbalance row). Rows that are open are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -63,14 +63,14 @@ Every figure below is from the schematic (no block is drawn yet) and before trim
 | Whole circuit, ready margin | 0 us or more | 0.79 us | ff_hot (1.54 us ss_cold, 1.82 us tt) | signoff run, top | met |
 | npn13G2 VCE, every state | 1.5 V | 0.83 V | ss_cold | signoff run, top | met |
 | Span error, -40 to 125 C, before trim | 2.5% | 0.72% | ss_cold, low range, 8.5 kOhm | signoff run, span | met |
-| Span error under mismatch, 40 samples | 2.5% | 1.51% | tt, low range, 11.5 kOhm, sample 6 | signoff run, span | met |
+| Span error under mismatch, 40 samples | 2.5% | 2.19% | tt, low range, 11.5 kOhm, sample 3 | signoff run, span | met |
 | Span error, stretch | 1% | 0.72% | ss_cold | signoff run, span | met |
-| Trim DAC DNL under mismatch | 0.75 LSB | 0.16 LSB | ss_cold, low range, sample 2 | signoff run, dnl | met on the schematic; the extracted array is not drawn yet |
-| Trim DAC monotonic under mismatch | step of 0 or more | 0.84 LSB smallest step | ss_cold, low range, sample 2 | signoff run, dnl | met on the schematic |
-| Trim DAC LSB under mismatch | 0.09 to 0.11% | 0.1104% | ff_hot, low range, sample 2 | signoff run, dnl | open |
-| Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.49% and +3.02% | ss_cold, low range | signoff run, dnl | met |
-| Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.073% (after trim) | ss_cold, low range, sample 4 | signoff run, trim | met |
-| Imbalance left by the code search at 27 C | 0.1% | 2.56% (after trim) | ff_hot, low range, sample 4; 0.05% or less in the other 59 runs | signoff run, trim | open |
+| Trim DAC DNL under mismatch | 0.75 LSB | 0.30 LSB | ss_cold, low range, sample 2 | signoff run, dnl | met on the schematic; the extracted array is not drawn yet |
+| Trim DAC monotonic under mismatch | step of 0 or more | 0.70 LSB smallest step | ss_cold, low range, sample 2 | signoff run, dnl | met on the schematic |
+| Trim DAC LSB under mismatch | 0.09 to 0.11% | 0.1112% | ff_hot, low range, sample 5 (5 of 60 runs above 0.11%) | signoff run, dnl | open |
+| Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.48% and +3.13% | ss_cold, low range, samples 7 and 9 | signoff run, dnl | met |
+| Imbalance drift after a 27 C trim, under mismatch | 0.2% | 6.09% (after trim) | ss_cold, low range, sample 9, at -40 C only, where the dc sweep found no operating point; 0.087% or less in the other 59 runs | signoff run, trim | open |
+| Imbalance left by the code search at 27 C | 0.1% | 0.054% (after trim) | ss_cold, high range, sample 3 | signoff run, trim | met |
 | Settling to 0.1% after enable | 5 us | 4.10 us | ff_hot, low range | signoff run, wake | met |
 | Settling, stretch | 2 us | 4.10 us | ff_hot, low range (2.57 us at best, high range) | signoff run, wake | not met |
 | Leg current, 0 to 1.4 V, high range | 0.2% | 0.016% | ss_cold | signoff run, compliance | met |
