@@ -95,6 +95,20 @@ The extra capacitance loads every gate line as a wire would. At ff_hot the wake 
 runs), against 4.10 us and 0.79 us with 30 fF (signoff run). Figures are quoted with this
 setting.
 
+Trim bench read on past failed simulations
+------------------------------------------
+
+The trim bench took its code search from a 13.8 us staircase and its drift from dc
+temperature sweeps, and judged whatever ngspice left behind. In one run the staircase stopped
+at 7.2 us with a time step too small in an input buffer (ff_hot, low range, sample 4), and the
+control script went on with vectors that ended near code 29, so the search returned code 31
+for both gauge mismatches and left 2.56%. In the run of the drawn schematics the first point
+of a sweep at -40 C found no operating point (gmin and source stepping failed, ss_cold, low
+range, sample 9), and ngspice went on from a state with the level shifters' latches wrong,
+which read as 6.09% of drift at that one temperature. Both were found by reading the runs'
+logs. The fix, not yet in the bench, is to fail a run whose simulation stopped or found no
+operating point, and to start each sweep near 27 C; until then the drift row is listed as open.
+
 Sequencer leakage at ff_hot
 ---------------------------
 

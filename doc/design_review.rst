@@ -131,6 +131,18 @@ in the design and the bench or run that covers it. Rows whose bench is not built
        sorted with instance names and bus brackets dropped, identical for all seven cells,
        and Netgen under the kit's setup matched each pair uniquely with no property error.
        The figures of a whole signoff run against those of the run before.
+   * - R19
+     - The code search left up to 6.5% where 0.1% is due (ff_hot, low range), and READY was
+       not seen high before the sleep at ff_hot. In the run of the first circuit with 30 fF the
+       trim staircase at ff_hot, low range, sample 4 stopped at 7.2 us, and the deck's code
+       loop went on with the vectors that ended near code 29, so both searches returned code
+       31 (2.56% left). READY was missed in sleep runs that stopped.
+     - serious
+     - Found: the trim bench read on past a stopped transient, and past a dc sweep point with
+       no operating point. Not mended yet: the bench is to fail on a stopped or unsolved
+       simulation and to take the code search from a short run.
+     - trim at every corner and sample. The signoff run of the drawn schematics leaves
+       0.054% at most after the search, and READY high before every sleep.
    * - R18
      - ``make check`` failed on a new machine for want of pytest, which only .ci/run installed.
      - moderate

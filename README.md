@@ -55,7 +55,7 @@ Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size b
 
 ## Results
 
-Every figure below is from the drawn xschem schematics (no layout is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of this revision, whole, on 8 cores (35 minutes), whose table is build/signoff/oribrix/spec/table.md. It ran with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method (see doc/design_notes.rst). Every transient in it ran to its end, and one dc operating point was not found (see the imbalance row). Rows that are open are listed, with their reasons, in signoff/pending.
+Every figure below is from the drawn xschem schematics (no layout is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of this revision, whole, on 8 cores (42 minutes in CI on a clean clone), whose table is build/signoff/oribrix/spec/table.md. It ran with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method (see doc/design_notes.rst). Every transient in it ran to its end, and one dc operating point was not found (see the imbalance row). Rows that are open are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
