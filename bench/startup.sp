@@ -4,9 +4,12 @@ ptat start-up over supply sequences and enable toggles
 .include $ROOT/spice/oribrix_core.spice
 .param forced=1 code_x=32
 
-* vdd fast, then vddl, enable, enable toggle, vdd off and a slow vdd ramp under vddl, vddl off and on
-vdd VDD 0 pwl(0 {vdd*forced} 1u {vdd} 56u {vdd} 57u {vdd*forced} 60u {vdd*forced} 110u {vdd})
-vddl VDDL 0 pwl(0 {vddl*forced} 10u {vddl*forced} 11u {vddl} 140u {vddl} 141u {vddl*forced} 150u {vddl*forced} 151u {vddl})
+* vdd first and fast, then vddl and enable; an enable toggle; vddl first with a slow vdd ramp;
+* a vddl cycle under vdd; vddl first with a fast vdd ramp; vdd first and slow, vddl after it
+vdd VDD 0 pwl(0 {vdd*forced} 1u {vdd} 56u {vdd} 57u {vdd*forced} 60u {vdd*forced} 110u {vdd}
++ 170u {vdd} 171u {vdd*forced} 175u {vdd*forced} 176u {vdd} 200u {vdd} 201u {vdd*forced} 205u {vdd*forced} 255u {vdd})
+vddl VDDL 0 pwl(0 {vddl*forced} 10u {vddl*forced} 11u {vddl} 140u {vddl} 141u {vddl*forced} 150u {vddl*forced} 151u {vddl}
++ 197u {vddl} 198u {vddl*forced} 260u {vddl*forced} 261u {vddl})
 vddl_logic VDDL_LOGIC 0 pwl(0 {vddl*forced} 10u {vddl*forced} 11u {vddl})
 ven en_s 0 pwl(0 {vddl*forced} 12u {vddl*forced} 12.005u {vddl} 32u {vddl} 32.005u 0 37u 0 37.005u {vddl})
 vlow low_s 0 0
@@ -37,7 +40,7 @@ print forced_mv
 set forced_value = "$&forced_mv"
 alterparam forced=0
 reset
-tran 20n 170u
+tran 20n 285u
 let drop = v(xdut.xptat.r2) - v(xdut.xptat.e2)
 * resampled on the 20 ns step, so that index k is k times 20 ns
 linearize drop
@@ -45,6 +48,8 @@ let after_power_up = drop[1500]
 let after_toggle = drop[2750]
 let after_slow_vdd = drop[6900]
 let after_vddl_cycle = drop[8400]
+let after_fast_vdd = drop[9750]
+let after_slow_vdd_first = drop[14000]
 let asleep = drop[1750]
 print asleep
 let current_ratio = after_power_up / $forced_value * 1e3
@@ -56,6 +61,12 @@ if after_slow_vdd / $forced_value * 1e3 < current_ratio
 end
 if after_vddl_cycle / $forced_value * 1e3 < current_ratio
   let current_ratio = after_vddl_cycle / $forced_value * 1e3
+end
+if after_fast_vdd / $forced_value * 1e3 < current_ratio
+  let current_ratio = after_fast_vdd / $forced_value * 1e3
+end
+if after_slow_vdd_first / $forced_value * 1e3 < current_ratio
+  let current_ratio = after_slow_vdd_first / $forced_value * 1e3
 end
 print current_ratio
 .endc

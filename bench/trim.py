@@ -1,76 +1,107 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-DELTAS = {"pos": 0.024, "neg": -0.024}
+import numpy as np
 
-DECK = """trim search and trimmed imbalance
-.include {header}
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from oribrix_meas import MeasError, dnl, imbalance, raw, span  # noqa: E402
+
+DELTAS = {"pos": 0.024, "neg": -0.024}
+LOW_C, HIGH_C = -40.0, 125.0
+
+PREAMBLE = """.include {header}
 .include {netlist}
 .include {root}/bench/gauge.spice
 .include {root}/bench/drive.spice
 .include {root}/spice/ctat_gen.spice
 .include {root}/spice/oribrix_core.spice
 .include {root}/bench/harness.spice
-.include {root}/bench/code_staircase.spice
+.include {root}/bench/code_weights.spice
 .param range_x={range} delta_x=0
 
 ven en_s 0 {{vddl}}
 vma LEG_A gauge_a 0
 vmb LEG_B gauge_b 0
 xgauge gauge_a gauge_b 0 gauge r0=10k delta={{delta_x}}
+"""
 
+WEIGHTS = """trim dac bit weights at 27 C
+{preamble}
 .control
 option temp=27
-let best_pos = 0
-let best_neg = 0
 save i(vma) i(vmb)
-* every code in one transient, because a dc sweep flips the level shifters' latches at each code
-* the legs are current sources, so their currents step at once whatever the gauge's capacitance
-tran 50n 13.8u
-let leg_b_all = i(vmb)
-let leg_a_all = i(vma)
-linearize leg_b_all leg_a_all
-let least_pos = 1
-let least_neg = 1
-let k = 0
-while k < 64
-  let index = 23 + 4 * k
-  let error_pos = abs(leg_b_all[index] * (1 + {positive}) - leg_a_all[index])
-  let error_neg = abs(leg_b_all[index] * (1 + {negative}) - leg_a_all[index])
-  if error_pos < least_pos
-    let least_pos = error_pos
-    let const.best_pos = k
-  end
-  if error_neg < least_neg
-    let least_neg = error_neg
-    let const.best_neg = k
-  end
-  let k = k + 1
-end
-let code_pos = const.best_pos
-let code_neg = const.best_neg
-print code_pos code_neg
-
-alterparam code_x = $&const.best_pos
-alterparam delta_x = {positive}
-reset
-save v(gauge_a) v(gauge_b)
-dc temp -40 125 15
-write trim_pos.raw v(gauge_a) v(gauge_b)
-
-alterparam code_x = $&const.best_neg
-alterparam delta_x = {negative}
-reset
-save v(gauge_a) v(gauge_b)
-dc temp -40 125 15
-write trim_neg.raw v(gauge_a) v(gauge_b)
+* static codes in a transient, because a dc sweep can flip the level shifters' latches
+tran 10n 2.8u
+write weights.raw i(vma) i(vmb)
 .endc
 .end
 """
+
+SWEEPS = """trimmed imbalance over temperature
+{preamble}
+.control
+* each sweep starts at 27 C and steps outward, because a cold operating point found
+* from nothing can land the level shifters' latches in the wrong state
+alterparam code_x = {code_pos}
+alterparam delta_x = {positive}
+reset
+save v(gauge_a) v(gauge_b)
+dc temp 27 125 14
+write trim_pos_hot.raw v(gauge_a) v(gauge_b)
+reset
+dc temp 27 -40 -16.75
+write trim_pos_cold.raw v(gauge_a) v(gauge_b)
+
+alterparam code_x = {code_neg}
+alterparam delta_x = {negative}
+reset
+save v(gauge_a) v(gauge_b)
+dc temp 27 125 14
+write trim_neg_hot.raw v(gauge_a) v(gauge_b)
+reset
+dc temp 27 -40 -16.75
+write trim_neg_cold.raw v(gauge_a) v(gauge_b)
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "simulation(s) aborted" in log:
+        raise MeasError(f"ngspice stopped in {deck.name}, see {name}.log")
+    if "source stepping failed" in log:
+        raise MeasError(f"ngspice found no operating point in {deck.name}, see {name}.log")
+
+
+def sweep(folder, name):
+    # the hot sweep from 27 C up and the cold one from 27 C down, with 27 C once
+    parts = []
+    for half in ("hot", "cold"):
+        plots = [plot for plot in raw.read(folder / f"trim_{name}_{half}.raw") if plot.scale == span.SWEEP]
+        if len(plots) != 1:
+            raise MeasError(f"trim_{name}_{half}.raw: {len(plots)} temperature sweeps, exactly one is needed")
+        parts.append([np.real(raw.vector(plots[0], vector)) for vector in (span.SWEEP, "v(gauge_a)", "v(gauge_b)")])
+    hot, cold = parts
+    temperature, leg_a, leg_b = (np.concatenate((h, c[1:])) for h, c in zip(hot, cold))
+    if temperature.min() > LOW_C or temperature.max() < HIGH_C:
+        raise MeasError(f"trim_{name}: the sweeps cover {temperature.min():g} to {temperature.max():g} C, "
+                        f"not {LOW_C:g} to {HIGH_C:g} C")
+    return imbalance.imbalance_drift(temperature, leg_a, leg_b)
+
+
+def best_code(current, leg_a, delta):
+    # the gauge element on leg b is 1 + delta times the one on leg a
+    return int(np.argmin(np.abs(current * (1 + delta) - leg_a)))
 
 
 def main():
@@ -78,27 +109,24 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     value_range = int(float(os.environ["SIGNOFF_RANGE"]))
-    deck = folder / "trim.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, range=value_range,
-                                positive=DELTAS["pos"], negative=DELTAS["neg"]))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True, timeout=1500)
-    log = result.stdout + result.stderr
-    (folder / "trim.log").write_text(log)
-    raws = [folder / f"trim_{name}.raw" for name in DELTAS]
-    codes = {name: re.search(rf"^code_{name}\s*=\s*(\S+)", log, re.MULTILINE) for name in DELTAS}
-    if result.returncode != 0 or None in codes.values() or not all(path.exists() for path in raws):
-        print("trim: ngspice failed, see trim.log", file=sys.stderr)
+    preamble = PREAMBLE.format(header=header, netlist=netlist, root=ROOT, range=value_range)
+    try:
+        simulate(folder, "weights", WEIGHTS.format(preamble=preamble))
+        _, current, leg_a = dnl.from_transient(folder / "weights.raw")
+        codes = {name: best_code(current, leg_a, delta) for name, delta in DELTAS.items()}
+        simulate(folder, "sweeps", SWEEPS.format(preamble=preamble, code_pos=codes["pos"], code_neg=codes["neg"],
+                                                 positive=DELTAS["pos"], negative=DELTAS["neg"]))
+        each = [sweep(folder, name) for name in DELTAS]
+        figures = {key: max(result[key] for result in each) for key in each[0]}
+    except MeasError as exc:
+        print(f"trim: {exc}", file=sys.stderr)
         return 1
-    for name, match in codes.items():
-        print(f"code_{name} = {int(float(match[1]))}")
 
-    measure = subprocess.run(
-        [sys.executable, "-m", "oribrix_meas", "imbalance", *map(str, raws), "--a", "v(gauge_a)", "--b", "v(gauge_b)"],
-        cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(measure.stdout)
-    sys.stderr.write(measure.stderr)
-    return measure.returncode
+    for name, code in codes.items():
+        print(f"code_{name} = {code}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

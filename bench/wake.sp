@@ -15,16 +15,34 @@ xgauge gauge_a gauge_b 0 gauge r0=10k
 
 .control
 save i(vma) i(vmb)
+save @n.xdut.xctat.xcore.xmfb.nsg13_hv_pmos[ids] @n.xdut.xlegs.xmfb.nsg13_hv_pmos[ids] @n.xdut.xdac.xmfb.nsg13_hv_pmos[ids]
+save @n.xdut.xctat.xcore.xmfs.nsg13_hv_nmos[ids] @n.xdut.xsum.xmf1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmf2.nsg13_hv_nmos[ids]
 tran 10n 22.5u
 write wake_57.raw i(vma) i(vmb)
+
+* fast starts released: no boost device left above 1 nA, and the threshold of each
+let last = length(time) - 1
+let boost = abs(@n.xdut.xctat.xcore.xmfb.nsg13_hv_pmos[ids])
+let boosts_on = boost[last] gt 1e-9
+let boost = abs(@n.xdut.xlegs.xmfb.nsg13_hv_pmos[ids])
+let boosts_on = boosts_on + (boost[last] gt 1e-9)
+let boost = abs(@n.xdut.xdac.xmfb.nsg13_hv_pmos[ids])
+let boosts_on = boosts_on + (boost[last] gt 1e-9)
+let sink = abs(@n.xdut.xctat.xcore.xmfs.nsg13_hv_nmos[ids])
+let threshold_ctat_na = sink[last] * 1e9
+let sink = abs(@n.xdut.xsum.xmf1.nsg13_hv_nmos[ids])
+let threshold_leg_na = sink[last] * 1e9
+let sink = abs(@n.xdut.xsum.xmf2.nsg13_hv_nmos[ids])
+let threshold_dac_na = sink[last] * 1e9
+print boosts_on threshold_ctat_na threshold_leg_na threshold_dac_na
 alterparam code_x=32
 reset
 tran 10n 22.5u
 write wake_32.raw i(vma) i(vmb)
-* 8 C above the i_hot knee, near 42 C
+* 8 C above the i_hot knee, near 42 C; reset reloads the deck's .temp, so the option follows it
 alterparam code_x=57
-option temp=50
 reset
+option temp=50
 tran 10n 22.5u
 write wake_knee.raw i(vma) i(vmb)
 .endc

@@ -45,6 +45,12 @@ cascode nodes with no DC path. Every run now adds 1 TOhm from each node to groun
 self-heating on. Turning self-heating off (selft = 0) was tried first. It made the transients
 stop with a time step too small in the npn13G2 at every logic edge, so it was dropped.
 
+Once 30 fF was placed on every node (see the simulator settings below), the start-up bench at
+ff_hot still stopped at 143 us, after the temperature limiting function received NaN in a
+bipolar of the PTAT core. Q1, Q2 and Q3 now have self-heating off (selft = 0), and with the
+node capacitance every bench runs to its end. Each of them dissipates about 1.4 uW, a rise of
+about 0.02 K.
+
 Overshoot at wake
 -----------------
 
@@ -55,6 +61,19 @@ fast-start devices were made weaker, the Miller capacitor went from 1 pF to 0.6 
 nulling resistor raised to about 156 kOhm (the loop kept 74 degrees at tt), and the leg
 devices were shortened to 1 um, which cut the leg gate line's capacitance by four.
 
+Once the mirrors were made of whole units, the high range overshot again by 28% at tt (wake
+bench, code 57). Two events added up. The leg cascode line PCL came down from VDD on its
+2.5 uA bias while I_REF already pulled the leg gate line LG, so with the reference's cascodes
+still off LG fell to 1.3 V against 1.9 V final. Then the PTAT core ran 16% above its current,
+because the start-up's sense node X swung to 2.1 V and its pull-down took PG 0.1 to 0.3 V past
+its level before X fell. A diode on X (MSK) now makes the pull-down MSU a 32 to 1 mirror of the
+current that X still carries, so the pull fades as the core current rises, and a 10 uA kick
+(MKP, MK) pulls PCL down while PCL sits more than a threshold above NC. The kick carries no
+current at the working point. Doubling the cascode bias instead cost 2.5 uA of supply and left
+13%. At ss_cold what is left comes from the CTAT loop (its gate line PGC dips about 30 mV) and
+from the DAC gate line DG, which the DAC's fast start pulls below its level while the units'
+drains are still charging. Both are open (see signoff/pending).
+
 Fast starts that never released
 -------------------------------
 
@@ -63,17 +82,50 @@ current, and the DAC fast start compared a four-unit replica with 0.8 uA, eight 
 final current. Both boost devices stayed on and fought the loop. The thresholds are now about
 half of the replica's final current in the low range.
 
+DAC linearity from bit weights
+------------------------------
+
+The DAC bench stepped all 64 codes in a 13.8 us staircase, and 20 of the 60 staircases of one
+run stopped at a code edge. It now holds the codes 0, 1, 2, 4, 8, 16 and 32, then 31 and 63,
+for 0.2 us each in a 2.8 us transient and reads leg B 0.15 us into each. The six bit weights
+build the 64 codes, from which DNL, the smallest step, LSB and reach are taken, and codes 31
+and 63 show how far the weights fail to add up (``dnl.additivity_lsb``, at most 0.06 LSB at
+tt). A run takes about 17 s against 97 s. The trim bench takes its code search from the same
+weights.
+
 DAC LSB below 0.1%
 ------------------
 
 The first DAC reference gave an LSB of 0.090% of the leg, so code 0 to 63 spanned 5.7%
 instead of 6.4%. I_DREF was raised by 11%.
 
+Mirror ratios that hid a width error
+------------------------------------
+
+The copies of the PTAT core were drawn at L = 4 um against the core's 8 um, and several
+mirrors set their ratio by one wide device against one narrow one (the 8 um summing diode
+against its 4.54 um I_REF copies, a 15 um leg device against its 1.5 um reference). Every copy
+now has its reference's length and is a count of the reference's unit, or of its finger where
+the ratio is whole. The narrow-width shift of the threshold had been fitted into the sizes.
+With it gone, the legs came out 8.7% high (1.7% of it from the leg fingers, 7.1% from the
+summing diode's 2 um units), and the span error at tt rose from 0.62% to 1.71% because that
+shift has its own temperature coefficient. Each I_REF section is now two units scaled to
+2.18 um, so that its width stays within 10% of the diode's unit, the leg cascode bias two
+units of 2.12 um, I_DREF 1.475 um for an LSB near 0.10%, and the I_HOT copy was fitted again
+(1.6 um to 2.0 um).
+
+Wake knee run at the corner's temperature
+-----------------------------------------
+
+The wake bench's third run, meant 8 C above the I_HOT knee at 50 C, ran at the corner's
+temperature, because ``reset`` reloads the deck's ``.temp`` after ``option temp`` was set.
+The option now follows the reset.
+
 Simulator settings
 ------------------
 
 A DC sweep of the trim code flips the level shifters' latches at every step, and each point
-needed gmin stepping, about 10 s a point. The DAC and trim benches step the code in a
+needed gmin stepping, about 10 s a point. The DAC and trim benches hold static codes in a
 transient instead. Gear integration stopped with a time step too small at the logic edges
 (the sequencer's clock, the trim bits) in the whole-circuit, DAC and trim runs, with the
 trouble reported in the npn13G2 of the PTAT core, and tighter abstol, vntol or chgtol only
@@ -88,7 +140,8 @@ its end at tt, ss_cold and ff_hot, but the start-up bench stopped during the VDD
 Gear with 10 fF stopped at tt in the core's Q1 at the same ramp, and Gear with 1 fF stopped at
 ff_hot at 142 us in Q1. With 30 fF and the trapezoidal method the start-up bench ran at both
 corners, and a whole signoff run then finished every simulation at every corner and in every
-mismatch sample. Every run now uses ``reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f``.
+mismatch sample. Every run now uses ``reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f``, with
+self-heating off in the core's three bipolars.
 
 The extra capacitance loads every gate line as a wire would. At ff_hot the wake bench gave
 3.76 us in the low range and the whole circuit a ready margin of 1.35 us with 10 fF (bench
@@ -106,8 +159,9 @@ for both gauge mismatches and left 2.56%. In the run of the drawn schematics the
 of a sweep at -40 C found no operating point (gmin and source stepping failed, ss_cold, low
 range, sample 9), and ngspice went on from a state with the level shifters' latches wrong,
 which read as 6.09% of drift at that one temperature. Both were found by reading the runs'
-logs. The fix, not yet in the bench, is to fail a run whose simulation stopped or found no
-operating point, and to start each sweep near 27 C; until then the drift row is listed as open.
+logs. The bench now fails a run whose simulation stopped or found no operating point, takes
+its code search from the DAC's bit weights in a 2.8 us run of static codes, and starts each
+temperature sweep at 27 C, stepping outward.
 
 Sequencer leakage at ff_hot
 ---------------------------

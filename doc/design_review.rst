@@ -116,10 +116,12 @@ in the design and the bench or run that covers it. Rows whose bench is not built
        DAC staircases were unmeasured, and ``make`` failed at its last step on a new clone.
      - serious
      - 30 fF from every node to ground (``cshunt``), with the trapezoidal method, xmu = 0.4,
-       reltol = 1e-4 and rshunt = 1e12, stated beside the figures in the README and the
-       design notes.
-     - A whole signoff run in which every simulation ran to its end at every corner and in
-       every mismatch sample.
+       reltol = 1e-4 and rshunt = 1e12, and self-heating off in the core's three bipolars
+       (the start-up bench at ff_hot stopped at 143 us on a NaN in their thermal network). The
+       setting is stated beside the figures in the README and the design notes. The DAC and
+       trim benches no longer step through codes (R22).
+     - A whole signoff run with every simulation run to its end at every corner and in every
+       mismatch sample.
    * - R14
      - The leaf schematics were written by a program from device lists, 216 symbols in
        ptat_core with no wire and every pin a label, so no mirror, pair or cascode could be
@@ -131,21 +133,72 @@ in the design and the bench or run that covers it. Rows whose bench is not built
        sorted with instance names and bus brackets dropped, identical for all seven cells,
        and Netgen under the kit's setup matched each pair uniquely with no property error.
        The figures of a whole signoff run against those of the run before.
-   * - R19
-     - The code search left up to 6.5% where 0.1% is due (ff_hot, low range), and READY was
-       not seen high before the sleep at ff_hot. In the run of the first circuit with 30 fF the
-       trim staircase at ff_hot, low range, sample 4 stopped at 7.2 us, and the deck's code
-       loop went on with the vectors that ended near code 29, so both searches returned code
-       31 (2.56% left). READY was missed in sleep runs that stopped.
-     - serious
-     - Found: the trim bench read on past a stopped transient, and past a dc sweep point with
-       no operating point. Not mended yet: the bench is to fail on a stopped or unsolved
-       simulation and to take the code search from a short run.
-     - trim at every corner and sample. The signoff run of the drawn schematics leaves
-       0.054% at most after the search, and READY high before every sleep.
+   * - R15
+     - The PTAT core's copies for Q3, the OTA, the cascode bias and the fast starts were drawn at
+       L = 4 um against the core's 8 um, and several mirrors set a ratio with one wide device
+       against a narrow one, so their ratios carried a narrow-width error that moves with
+       process and temperature.
+     - moderate
+     - A 4 by 8 um PTAT unit at 1 uA, two for each core device, and every copy a count of it.
+       The same rule in every block: the CTAT mirror in 4 by 8 um units, the summing diode as
+       four 2 by 8 um units, the leg devices as ten fingers of the reference's 1.5 um, the
+       DAC's fast-start replica as four DAC units. Where a ratio is not whole (leg B's 30/31,
+       I_REF, I_DREF, the leg cascode bias, the I_HOT copy, the CTAT fast-start replica) the
+       width is scaled and the reason is written beside the device. The removed width error
+       had been fitted into the sizes, so I_REF, I_DREF and the I_HOT copy were fitted again
+       (see the design notes).
+     - span, supply, dnl and wake at every corner; the wake bench prints the fast-start
+       thresholds and the number of boost devices left on.
+   * - R16
+     - At wake the legs overshot to 1.6 times final in the low range and 1.95 times in the high
+       range, past the output's compliance on an 11.5 kOhm gauge.
+     - moderate
+     - The start-up now mirrors the excess current of its sense node 32 to 1 onto PG, so its
+       pull fades as the core current rises, and a 10 uA kick brings the leg cascode line
+       down before I_REF pulls the leg gate line. The wake bench prints the largest overshoot
+       as ``wake.overshoot_pct``, bounded by the project row wake_overshoot.
+     - wake at every corner, both ranges.
    * - R18
      - ``make check`` failed on a new machine for want of pytest, which only .ci/run installed.
      - moderate
      - requirements.txt, installed with pip by ``make`` and ``make check`` before they run;
        the Debian packages named in the README and installed by .ci/run where missing.
      - ``make`` and ``make check`` in a fresh clone with an empty HOME.
+   * - R19
+     - The code search left up to 6.5% where 0.1% is due (ff_hot, low range), and READY was
+       not seen high before the sleep at ff_hot. In the run of the first circuit with 30 fF the
+       trim staircase at ff_hot, low range, sample 4 stopped at 7.2 us, and the deck's code
+       loop went on with the vectors that ended near code 29, so both searches returned code
+       31 (2.56% left). In the run of the drawn schematics a dc sweep found no operating point
+       at -40 C (ss_cold, low range, sample 9) and read 6.09% of drift. READY was missed in
+       sleep runs that stopped before it was read.
+     - serious
+     - The trim bench fails on a stopped transient or an unsolved operating point, takes its
+       code search from the bit weights of a 2.8 us static-code run, and starts each
+       temperature sweep at 27 C. The sleep bench now runs to its end at every corner.
+     - trim at every corner and sample, sleep at every corner.
+   * - R20
+     - With its deck run to the end, startup at ss_cold left the PTAT core at zero current after
+       a slow VDD ramp under VDDL with EN high, and after a VDDL cycle (current ratio 0.0001):
+       the start-up's node X was held down by its core-copy sense device at a current ten
+       thousand times below the working one.
+     - serious
+     - The start-up senses one PTAT unit (MSR) through a diode and a mirror (MSD, MSC) against a
+       0.45 uA pull-up, so X falls only once the core carries 35 to 55% of its working
+       current. The start-up bench has fast and slow VDD ramps in both supply orders.
+     - startup at every corner; the fault ptat_startup_gate_grounded.
+   * - R22
+     - A whole run took 25 minutes, most of it in three top transients and 120 code staircases
+       of 13.8 us, and more configurations were to come.
+     - serious
+     - DNL, smallest step, LSB, reach and the code search are built from six bit weights taken
+       in a 2.8 us run of static codes; codes 31 and 63 show whether the weights add up. Each
+       DAC run takes about 17 s against 97 s.
+     - The wall time of a whole CI run, given with each part.
+   * - R24
+     - A rule that every copy be a whole count of the 8 by 8 um PTAT unit would double each
+       1 uA branch and could not hold for ratios that are not whole.
+     - serious
+     - R15 as built: the reference's length everywhere, a 4 by 8 um unit at 1 uA, widths scaled
+       where a ratio is not whole.
+     - supply (overhead), the wake bench's fast-start thresholds and dnl (reach) after R15.

@@ -25,11 +25,10 @@ def parser():
     command.add_argument("--a", default="v(leg_a)", help="leg A voltage vector")
     command.add_argument("--b", default="v(leg_b)", help="leg B voltage vector")
 
-    command = commands.add_parser("dnl", help="trim DAC linearity")
-    command.add_argument("raw", help="raw file of the code loop")
-    command.add_argument("--code", default="code")
-    command.add_argument("--b", default="i_leg_b", help="leg B current vector")
-    command.add_argument("--a", default="i_leg_a", help="leg A current vector")
+    command = commands.add_parser("weights", help="trim DAC linearity from its bit weights")
+    command.add_argument("raw", help="transient raw file of the static codes")
+    command.add_argument("--b", default="i(vmb)", help="leg B current vector")
+    command.add_argument("--a", default="i(vma)", help="leg A current vector")
 
     command = commands.add_parser("settle", help="settling time after enable")
     command.add_argument("raws", nargs="+", help="transient raw files")
@@ -63,8 +62,8 @@ def main(argv=None):
     try:
         if args.command == "span":
             figures = span.from_files(args.zero, args.full, args.a, args.b)
-        elif args.command == "dnl":
-            figures = dnl.from_file(args.raw, args.code, args.b, args.a)
+        elif args.command == "weights":
+            figures = dnl.from_transient(args.raw, args.b, args.a)[0]
         elif args.command == "top":
             figures = top.from_file(args.raw, nominal_list(args.nominal))
         elif args.command == "imbalance":

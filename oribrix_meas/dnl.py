@@ -3,6 +3,13 @@ import numpy as np
 from . import MeasError, raw, real_values
 
 CODES = 64
+BITS = 6
+
+# static codes of the weights transient, each held for STEP from START on and read SETTLE in
+SEQUENCE = (0, 1, 2, 4, 8, 16, 32, 31, 63)
+START = 1e-6
+STEP = 0.2e-6
+SETTLE = 0.15e-6
 
 
 def dnl(codes, leg_b, leg_a):
@@ -46,18 +53,58 @@ def dnl(codes, leg_b, leg_a):
     }
 
 
-def from_file(path, code="code", leg_b="i_leg_b", leg_a="i_leg_a"):
-    plots = raw.read(path)
-    holding = [plot for plot in plots if code.lower() in plot.vectors]
-    if len(plots) == 1:
-        plot = plots[0]
-    elif len(holding) == 1:
-        plot = holding[0]
-    else:
-        raise MeasError(f"{path}: {len(holding)} of {len(plots)} plots hold {code}, exactly one is needed")
+def sample_codes(time, leg_b, leg_a, sequence=SEQUENCE, start=START, step=STEP, settle=SETTLE):
+    time = real_values("time", time, minimum=2)
+    leg_b = real_values("leg B current", leg_b, minimum=2)
+    leg_a = real_values("leg A current", leg_a, minimum=2)
+    if not time.size == leg_b.size == leg_a.size:
+        raise MeasError("time and leg currents differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasError("time is not monotonic")
+    times = start + step * np.arange(len(sequence)) + settle
+    if time[-1] < start + step * len(sequence) * (1 - 1e-9):
+        raise MeasError(f"the transient ends at {time[-1]:g} s, before its last code ends "
+                        f"at {start + step * len(sequence):g} s")
+    return {code: (float(np.interp(at, time, leg_b)), float(np.interp(at, time, leg_a)))
+            for code, at in zip(sequence, times)}
 
-    return dnl(
-        real_values(f"{path}: {code}", raw.vector(plot, code)),
-        real_values(f"{path}: {leg_b}", raw.vector(plot, leg_b)),
-        real_values(f"{path}: {leg_a}", raw.vector(plot, leg_a)),
-    )
+
+def build_codes(zero, weights):
+    weights = real_values("bit weights", weights)
+    if weights.size != BITS:
+        raise MeasError(f"{weights.size} bit weights, {BITS} are needed")
+    codes = np.arange(CODES)
+    bits = (codes[:, None] >> np.arange(BITS)) & 1
+    return zero + bits @ weights
+
+
+def from_weights(samples):
+    needed = [0] + [1 << bit for bit in range(BITS)]
+    missing = [code for code in needed if code not in samples]
+    if missing:
+        raise MeasError(f"codes {missing} are not sampled, the bit weights need them")
+    zero = samples[0][0]
+    weights = np.array([samples[1 << bit][0] - zero for bit in range(BITS)])
+    current = build_codes(zero, weights)
+    leg_a = np.array([value[1] for value in samples.values()])
+    figures = dnl(np.arange(CODES), current, np.mean(leg_a))
+
+    # codes that are not a single bit show whether the weights add up
+    lsb = (current[-1] - current[0]) / (CODES - 1)
+    checks = [code for code in samples if code not in needed]
+    figures["additivity_lsb"] = max(
+        (abs(samples[code][0] - current[code]) / lsb for code in checks), default=0.0)
+    return figures, current, float(np.mean(leg_a))
+
+
+def from_transient(path, leg_b="i(vmb)", leg_a="i(vma)"):
+    plots = [plot for plot in raw.read(path) if plot.scale == "time"]
+    if len(plots) != 1:
+        raise MeasError(f"{path}: {len(plots)} transient plots, exactly one is needed")
+    plot = plots[0]
+    try:
+        samples = sample_codes(raw.vector(plot, "time"), raw.vector(plot, leg_b), raw.vector(plot, leg_a))
+    except MeasError as exc:
+        raise MeasError(f"{path}: {exc}") from None
+    return from_weights(samples)
+

@@ -6,15 +6,13 @@ WINDOW = 20e-6
 BAND = 1e-3
 
 
-def settle_time(time, current, enable, final_time=None, band=BAND):
+def window(time, current, enable, final_time=None):
     time = real_values("time", time, minimum=2)
     current = real_values("current", current, minimum=2)
     if time.size != current.size:
         raise MeasError(f"{time.size} time points but {current.size} current points")
     if np.any(np.diff(time) < 0):
         raise MeasError("time is not monotonic")
-    if not np.isfinite(band) or band <= 0:
-        raise MeasError(f"band {band:g} must be positive")
     if final_time is None:
         final_time = enable + WINDOW
     if not np.isfinite(enable) or not np.isfinite(final_time):
@@ -36,9 +34,15 @@ def settle_time(time, current, enable, final_time=None, band=BAND):
         raise MeasError(f"current is zero at the final time {final_time:g} s")
 
     inside = (time > enable) & (time < final_time)
-    window = np.concatenate(([enable], time[inside], [final_time]))
+    times = np.concatenate(([enable], time[inside], [final_time]))
     values = np.concatenate(([np.interp(enable, time, current)], current[inside], [final]))
-    deviation = values / final - 1
+    return times, values / final - 1
+
+
+def settle_time(time, current, enable, final_time=None, band=BAND):
+    if not np.isfinite(band) or band <= 0:
+        raise MeasError(f"band {band:g} must be positive")
+    times, deviation = window(time, current, enable, final_time)
     outside = np.flatnonzero(np.abs(deviation) > band)
     if outside.size == 0:
         return 0.0
@@ -47,14 +51,19 @@ def settle_time(time, current, enable, final_time=None, band=BAND):
     last = outside[-1]
     edge = band if deviation[last] > 0 else -band
     fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
-    crossing = window[last] + fraction * (window[last + 1] - window[last])
+    crossing = times[last] + fraction * (times[last + 1] - times[last])
     return float(crossing - enable)
+
+
+def overshoot(time, current, enable, final_time=None):
+    return max(0.0, float(np.max(window(time, current, enable, final_time)[1])))
 
 
 def from_files(paths, names, enable, final_time=None, band=BAND):
     if not names:
         raise MeasError("no vector given")
     worst = None
+    peak = 0.0
     for path in paths:
         plots = [plot for plot in raw.read(path) if plot.scale == "time"]
         if not plots:
@@ -62,12 +71,12 @@ def from_files(paths, names, enable, final_time=None, band=BAND):
         for plot in plots:
             for name in names:
                 try:
-                    settle = settle_time(
-                        raw.vector(plot, "time"), raw.vector(plot, name), enable, final_time, band
-                    )
+                    time, current = raw.vector(plot, "time"), raw.vector(plot, name)
+                    settle = settle_time(time, current, enable, final_time, band)
+                    peak = max(peak, overshoot(time, current, enable, final_time))
                 except MeasError as exc:
                     raise MeasError(f"{path}: {name}: {exc}") from None
                 worst = settle if worst is None else max(worst, settle)
     if worst is None:
         raise MeasError("no raw file given")
-    return {"settle_us": 1e6 * worst}
+    return {"settle_us": 1e6 * worst, "overshoot_pct": 100 * peak}

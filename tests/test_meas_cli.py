@@ -85,30 +85,28 @@ def test_span_needs_temperature_sweep():
     assert "temp-sweep" in fails("span", CASES / "meas_settle_a.raw", CASES / "meas_span_full.raw")
 
 
-# dnl
+# weights
 
-def test_dnl_major_carry():
-    values = figures("dnl", CASES / "meas_dnl.raw")
-    assert list(values) == ["dnl_max_lsb", "min_step_lsb", "lsb_pct", "reach_low_pct", "reach_high_pct"]
+def test_weights_short_msb():
+    values = figures("weights", CASES / "meas_weights.raw", "--b", "i(vlinear)", "--a", "i(vla)")
+    assert list(values) == ["dnl_max_lsb", "min_step_lsb", "lsb_pct", "reach_low_pct", "reach_high_pct",
+                            "additivity_lsb"]
     assert values["dnl_max_lsb"] == pytest.approx(1 + 0.5 * 63 / 61.5, rel=1e-5)
     assert values["min_step_lsb"] == pytest.approx(-0.5 * 63 / 61.5, rel=1e-5)
     assert values["lsb_pct"] == pytest.approx(0.1 * 61.5 / 63, rel=1e-5)
     assert values["reach_low_pct"] == pytest.approx(-3.2, rel=1e-5)
     assert values["reach_high_pct"] == pytest.approx(2.95, rel=1e-5)
+    assert values["additivity_lsb"] == pytest.approx(0, abs=1e-6)
 
 
-def test_dnl_missing_code_named_vectors():
-    values = figures(
-        "dnl", CASES / "meas_dnl_const.raw", "--code", "dac_code", "--b", "flat_b", "--a", "leg_a"
-    )
-    assert values["dnl_max_lsb"] == pytest.approx(1.0, rel=1e-5)
-    assert values["min_step_lsb"] == pytest.approx(0.0, abs=1e-9)
-    assert values["lsb_pct"] == pytest.approx(0.1 * 62 / 63, rel=1e-5)
-    assert values["reach_high_pct"] == pytest.approx(3.0, rel=1e-5)
+def test_weights_that_do_not_add_up():
+    values = figures("weights", CASES / "meas_weights.raw", "--b", "i(vcoupled)", "--a", "i(vla)")
+    assert values["dnl_max_lsb"] == pytest.approx(0, abs=1e-6)
+    assert values["additivity_lsb"] == pytest.approx(2, rel=1e-5)
 
 
-def test_dnl_missing_vector():
-    assert "code" in fails("dnl", CASES / "meas_dnl_const.raw")
+def test_weights_refuse_a_stopped_transient():
+    assert "ends at" in fails("weights", CASES / "meas_weights_short.raw", "--b", "i(vlinear)", "--a", "i(vla)")
 
 
 # settle
@@ -126,7 +124,7 @@ def test_settle_worst_vector(order):
 
 def test_settle_single_vector():
     values = figures("settle", CASES / "meas_settle_a.raw", "--en", "1e-6", "--vector", "i(vla)")
-    assert values == {"settle_us": pytest.approx(0.2e-6 * TAU_LN, rel=1e-3)}
+    assert values == {"settle_us": pytest.approx(0.2e-6 * TAU_LN, rel=1e-3), "overshoot_pct": 0.0}
 
 
 @pytest.mark.parametrize("order", [["a", "b"], ["b", "a"]])
@@ -166,7 +164,7 @@ def test_settle_needs_transient():
 
 COMMANDS = {
     "span": (["meas_span_zero.raw", "meas_span_full.raw"], []),
-    "dnl": (["meas_dnl.raw"], []),
+    "weights": (["meas_weights.raw"], ["--b", "i(vlinear)", "--a", "i(vla)"]),
     "settle": (["meas_settle_a.raw", "meas_settle_b.raw"], ["--en", "1e-6", "--vector", "i(vla)"]),
 }
 
@@ -199,7 +197,7 @@ def test_damaged_input_fails(tmp_path, command, damage):
         ["settle", "meas_settle_a.raw", "--en", "1e-6"],
         ["settle", "meas_settle_a.raw", "--vector", "i(vla)"],
         ["span", "meas_span_zero.raw"],
-        ["dnl"],
+        ["weights"],
         ["inl", "meas_dnl.raw"],
         [],
     ],
@@ -218,7 +216,8 @@ def test_bad_arguments_fail(capsys, arguments):
 
 # the generated cases against a second ngspice run
 
-@pytest.mark.parametrize("deck", ["meas_span.cir", "meas_dnl.cir", "meas_settle.cir", "meas_ac.cir"])
+@pytest.mark.parametrize("deck", ["meas_span.cir", "meas_dnl.cir", "meas_settle.cir", "meas_ac.cir",
+                                  "meas_weights.cir"])
 def test_cases_match_ngspice(tmp_path, deck):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"

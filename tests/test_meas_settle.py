@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from oribrix_meas import MeasError
-from oribrix_meas.settle import settle_time
+from oribrix_meas.settle import overshoot, settle_time
 
 ENABLE = 1e-6
 TAU = 0.5e-6
@@ -91,3 +91,28 @@ def test_rejects(arguments, message):
     values.update(arguments)
     with pytest.raises(MeasError, match=message):
         settle_time(values.pop("time"), values.pop("current"), values.pop("enable"), **values)
+
+
+# overshoot
+
+def test_no_overshoot_on_a_plain_rise():
+    assert overshoot(TIME, rising(), ENABLE) == 0.0
+
+
+def test_overshoot_of_a_ringing_rise():
+    after = np.clip(TIME - ENABLE, 0, None)
+    current = np.where(TIME < ENABLE, 0.0, LEG * (1 - np.exp(-after / TAU) * np.cos(after * 2e6)))
+    expected = np.max(current[TIME <= ENABLE + 20e-6]) / current[TIME <= ENABLE + 20e-6][-1] - 1
+    assert overshoot(TIME, current, ENABLE) == pytest.approx(expected, rel=1e-9)
+    assert 0.05 < expected < 0.5
+
+
+def test_overshoot_ignores_the_time_before_enable():
+    current = rising()
+    current[TIME < ENABLE] = 3 * LEG
+    assert overshoot(TIME, current, ENABLE) == 0.0
+
+
+def test_overshoot_of_a_fall_from_above():
+    current = LEG * (1 + 3 * np.exp(-np.clip(TIME - ENABLE, 0, None) / TAU))
+    assert overshoot(TIME, current, ENABLE) == pytest.approx(3, rel=1e-9)

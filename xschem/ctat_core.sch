@@ -56,10 +56,12 @@ C {iopin.sym} -700 120 0 1 {name=p9 lab=PC}
 C {iopin.sym} -700 160 0 1 {name=p10 lab=EN}
 C {iopin.sym} -700 200 0 1 {name=p11 lab=EN_B}
 T {vbe} -660 -280 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} -600 -100 0 0 {name=Q3 Nx=1 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} -600 -100 0 0 {name=Q3 Nx=1 selft=0 model=npn13G2 spiceprefix=X
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} -580 -100 0 1 {name=l1 lab=VSS}
 C {lab_pin.sym} -580 -40 0 1 {name=l2 lab=VSS}
-T {2 uA ptat copy into vbe} -660 -20 0 0 0.2 0.2 {}
+T {2 uA ptat copy into vbe
+self-heating off, 0.02 K at 1.4 uW} -660 -20 0 0 0.2 0.2 {}
 T {pass device and r_c} -380 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -420 -300 0 0 {name=RZ w=0.5u l=300u m=1 b=0 body=VSS model=rppd spiceprefix=X}
 T {above 1/gm of the pass
@@ -68,9 +70,10 @@ C {lab_wire.sym} -420 -250 0 0 {name=l34 lab=CM}
 C {sg13g2_pr/cap_cmim.sym} -420 -200 0 0 {name=CC w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
 T {0.6 pF miller
 more slows the wake} -560 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -300 0 0 {name=MPP l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -300 0 0 {name=MPP[1:2] l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -340 0 1 {name=l3 lab=VDD}
-T {ptat unit, pgc sits near pg} -250 -420 0 0 0.2 0.2 {}
+T {two ptat units of 4 by 8 um
+1.2 uA each, pgc sits near pg} -250 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -220 0 0 {name=MPPC l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -220 0 0 {name=l4 lab=PC}
 C {lab_pin.sym} -280 -220 0 1 {name=l5 lab=VDD}
@@ -80,35 +83,38 @@ C {lab_pin.sym} -280 -40 0 1 {name=l7 lab=VSS}
 T {about 270k, sets i_c
 and with r_p the tc} -320 -20 0 0 0.2 0.2 {}
 T {ctat copies} -110 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -300 0 0 {name=MC1 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -300 0 0 {name=MC1[1:2] l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -340 0 1 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -220 0 0 {name=MC1C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -220 0 0 {name=l9 lab=PC}
 C {lab_pin.sym} -80 -220 0 1 {name=l10 lab=VDD}
 C {lab_wire.sym} -80 -250 0 0 {name=l11 lab=SC1}
-T {sum share} -90 -100 0 0 0.2 0.2 {}
+T {sum share, two units} -90 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MC2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -340 0 1 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -220 0 0 {name=MC2C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -220 0 0 {name=l13 lab=PC}
 C {lab_pin.sym} 120 -220 0 1 {name=l14 lab=VDD}
 C {lab_wire.sym} 120 -250 0 0 {name=l15 lab=SC2}
-T {rectifier source} 110 -100 0 0 0.2 0.2 {}
+T {rectifier source, one unit} 110 -100 0 0 0.2 0.2 {}
 T {fast start of the pass gate} 380 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -300 0 0 {name=MFR l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -340 0 1 {name=l16 lab=VDD}
-T {quarter-size replica} 550 -420 0 0 0.2 0.2 {}
+T {replica, w scaled to half a unit:
+a quarter of i_c, so that its
+branch stays at 0.6 uA} 550 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 2 1 {name=MFB l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -200 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 620 -150 0 1 {name=l18 lab=VSS}
 T {pulls pgc down
 below threshold} 640 -310 0 0 0.2 0.2 {}
 C {lab_wire.sym} 520 -180 0 0 {name=l19 lab=Z}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -100 0 1 {name=MFD l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -100 0 1 {name=MFD[1:4] l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -40 0 0 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=MFS l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -40 0 1 {name=l21 lab=VSS}
-T {0.25 uA threshold, half
+T {mfs is one of mfd's four units:
+0.25 uA threshold, half
 the replica's final current} 380 0 0 0 0.2 0.2 {}
 T {sleep clamps} -120 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 100 0 0 {name=MOFF1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -130,9 +130,10 @@ T {leg a} 760 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 820 -320 0 0 {name=RA1 w=4u l=184u m=1 b=0 body=VSS model=rppd spiceprefix=X}
 T {12k, 0.3 v degeneration} 960 -330 0 0 0.2 0.2 {}
 C {lab_wire.sym} 820 -240 0 0 {name=l10 lab=SA1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MA1 w=15u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MA1 w=15u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -200 0 1 {name=l11 lab=VDD}
-T {25 ua a section} 970 -210 0 0 0.2 0.2 {}
+T {25 ua a section, ten fingers
+of the reference's 1.5 um} 970 -210 0 0 0.2 0.2 {}
 C {lab_wire.sym} 820 -90 0 0 {name=l12 lab=DA1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -40 0 0 {name=MA1C w=15u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -40 0 1 {name=l13 lab=VDD}
@@ -140,7 +141,7 @@ T {cascode on pcl} 970 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1180 -320 0 0 {name=RA[2:4] w=4u l=184u m=1 b=0 body=VSS model=rppd spiceprefix=X}
 T {4 um wide against width mismatch} 1320 -330 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1180 -240 0 0 {name=l14 lab=SA[2:4]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -200 0 0 {name=MA[2:4] w=15u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -200 0 0 {name=MA[2:4] w=15u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -200 0 1 {name=l15 lab=VDD}
 T {25 ua a section} 1330 -210 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1180 -90 0 0 {name=l16 lab=DA[2:4]}
@@ -152,9 +153,10 @@ T {leg b, 30/31 of leg a} 1560 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1620 -320 0 0 {name=RB1 w=4u l=190.13u m=1 b=0 body=VSS model=rppd spiceprefix=X}
 T {length up by 31/30} 1760 -330 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1620 -240 0 0 {name=l19 lab=SB1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MB1 w=14.52u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MB1 w=14.52u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -200 0 1 {name=l20 lab=VDD}
-T {width down by 31/30} 1770 -210 0 0 0.2 0.2 {}
+T {width down by 31/30: ten fingers,
+no whole count, so w scales} 1770 -210 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1620 -90 0 0 {name=l21 lab=DB1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -40 0 0 {name=MB1C w=14.52u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -40 0 1 {name=l22 lab=VDD}
@@ -162,7 +164,7 @@ T {cascode on pcl} 1770 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1980 -320 0 0 {name=RB[2:4] w=4u l=190.13u m=1 b=0 body=VSS model=rppd spiceprefix=X}
 T {length up by 31/30} 2120 -330 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1980 -240 0 0 {name=l23 lab=SB[2:4]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -200 0 0 {name=MB[2:4] w=14.52u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -200 0 0 {name=MB[2:4] w=14.52u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 -200 0 1 {name=l24 lab=VDD}
 T {width down by 31/30} 2130 -210 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1980 -90 0 0 {name=l25 lab=DB[2:4]}
@@ -189,9 +191,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -1060 -200 0 0 {name=MOFF3 w=1u l=0.5u ng=1 m=1 m
 C {lab_pin.sym} -960 -200 0 1 {name=l34 lab=VDD}
 T {sleep clamp} -1020 -290 0 0 0.2 0.2 {}
 T {fast start} -760 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -700 -200 0 1 {name=MFR w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -200 0 1 {name=MFR w=0.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -800 -200 0 0 {name=l35 lab=VDD}
-T {small replica, 1 ua threshold} -660 -290 0 0 0.2 0.2 {}
+T {replica at the reference's length, 1 uA threshold;
+not degenerated, so no whole count: w sets it} -660 -290 0 0 0.2 0.2 {}
 C {lab_wire.sym} -580 -40 0 0 {name=l36 lab=IFS_L}
 C {sg13g2_pr/sg13_hv_pmos.sym} -420 -40 2 1 {name=MFB w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -40 0 1 {name=l37 lab=VDD}

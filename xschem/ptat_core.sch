@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-N -180 -480 2080 -480 {lab=PG}
+N -560 -480 2080 -480 {lab=PG}
 N -20 -430 -20 -440 {lab=VDD}
 N -20 -400 -20 -430 {lab=VDD}
 N 320 -430 320 -440 {lab=VDD}
@@ -34,10 +34,20 @@ N -320 -400 -320 -430 {lab=VDD}
 N -320 -370 -320 -210 {lab=X}
 N -320 -180 -320 -150 {lab=VSS}
 N -320 -150 -320 -120 {lab=VSS}
-N -20 -250 -240 -250 {lab=N1}
-N -240 -250 -240 -180 {lab=N1}
-N -240 -180 -280 -180 {lab=N1}
+N -520 -400 -520 -480 {lab=PG}
+N -480 -430 -480 -440 {lab=VDD}
+N -480 -400 -480 -430 {lab=VDD}
+N -480 -370 -480 -210 {lab=SD}
+N -480 -180 -480 -150 {lab=VSS}
+N -480 -150 -480 -120 {lab=VSS}
+N -440 -180 -360 -180 {lab=SD}
+N -400 -180 -400 -230 {lab=SD}
+N -400 -230 -480 -230 {lab=SD}
 N -320 -360 -180 -360 {lab=X}
+N -220 -220 -220 -250 {lab=X}
+N -220 -250 -180 -250 {lab=X}
+N -220 -250 -320 -250 {lab=X}
+N -180 -190 -180 -160 {lab=VSS}
 N -140 -390 -140 -480 {lab=PG}
 N -140 -360 -140 -330 {lab=VSS}
 N -140 -330 -140 -310 {lab=VSS}
@@ -105,7 +115,7 @@ N 220 330 220 350 {lab=VSS}
 N 420 270 420 250 {lab=N1}
 N 420 300 420 330 {lab=VSS}
 N 420 330 420 350 {lab=VSS}
-C {iopin.sym} -180 -480 0 1 {name=p1 lab=PG}
+C {iopin.sym} -560 -480 0 1 {name=p1 lab=PG}
 C {iopin.sym} 740 -280 0 0 {name=p2 lab=PC}
 C {iopin.sym} 920 -220 1 0 {name=p3 lab=IP_Q3}
 C {iopin.sym} 1120 -220 1 0 {name=p4 lab=IP_TAIL}
@@ -119,11 +129,12 @@ C {iopin.sym} -500 260 0 1 {name=p11 lab=VSS}
 C {iopin.sym} -500 300 0 1 {name=p12 lab=EN}
 C {iopin.sym} -500 340 0 1 {name=p13 lab=EN_B}
 T {cascoded pmos mirror} 40 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 1 {name=MP1 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 1 {name=MP1[1:2] l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -440 0 0 {name=l1 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MP2 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MP2[1:2] l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -440 0 1 {name=l2 lab=VDD}
-T {8/8 unit, 0.3 V overdrive at 2 uA} 40 -530 0 0 0.2 0.2 {}
+T {two 4/8 units of 1 uA a side, 0.3 V overdrive
+every copy is a count of the same unit} 40 -540 0 0 0.2 0.2 {}
 C {lab_wire.sym} -20 -350 0 0 {name=l3 lab=S1}
 C {lab_wire.sym} 320 -350 0 0 {name=l4 lab=S2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 1 {name=MPC1 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -143,36 +154,51 @@ T {mn1 128 um2, offset near 0.6 mV of the 54 mV
 mn2 degenerated, same size, loop gain below one} 40 -100 0 0 0.2 0.2 {}
 C {lab_wire.sym} 60 -230 0 0 {name=l11 lab=N1}
 C {lab_wire.sym} 260 -240 0 0 {name=l12 lab=PG}
-T {delta-vbe pair} -100 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} -40 -60 0 0 {name=Q1 Nx=1 model=npn13G2 spiceprefix=X}
+T {delta-vbe pair} 400 60 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} -40 -60 0 0 {name=Q1 Nx=1 selft=0 model=npn13G2 spiceprefix=X
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} -20 -60 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} -20 0 0 1 {name=l14 lab=VSS}
 C {lab_wire.sym} -20 -130 0 0 {name=l15 lab=E1}
 C {sg13g2_pr/rppd.sym} 320 -90 0 0 {name=RP w=1u l=104u m=1 b=0 body=VSS model=rppd spiceprefix=X}
 C {lab_wire.sym} 320 -130 0 0 {name=l16 lab=R2}
-C {sg13g2_pr/npn13G2.sym} 300 30 0 0 {name=Q2[1:8] Nx=1 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 300 30 0 0 {name=Q2[1:8] Nx=1 selft=0 model=npn13G2 spiceprefix=X
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 320 30 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 320 90 0 1 {name=l18 lab=VSS}
 C {lab_wire.sym} 320 -40 0 0 {name=l19 lab=E2}
 T {q1 one unit, q2 eight, each its own instance for the centroid
-r_p: vt ln8 over 27k sets 2.0 uA, 104 squares} -100 170 0 0 0.2 0.2 {}
+r_p: vt ln8 over 27k sets 2.0 uA, 104 squares
+self-heating off: 1.4 uW in q1 heats it by 0.02 K,
+and the kit's thermal node gives NaN at zero current} 400 90 0 0 0.2 0.2 {}
 T {start-up} -380 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -400 0 1 {name=MSP l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -400 0 1 {name=l20 lab=EN_B}
 C {lab_pin.sym} -320 -440 0 0 {name=l21 lab=VDD}
-T {long pull-up, about 0.5 uA,
-loses to the core copy} -480 -520 0 0 0.2 0.2 {}
+T {0.42 to 0.46 uA at the corners,
+the threshold of the release} -380 -530 0 0 0.2 0.2 {}
 C {lab_wire.sym} -320 -280 0 0 {name=l22 lab=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -160 -360 0 0 {name=MSU l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 -360 0 0 {name=MSU l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 -310 0 1 {name=l23 lab=VSS}
-T {pulls pg down while the core
-is off, weak against overshoot} -260 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -180 0 1 {name=MSC l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -320 -120 0 0 {name=l24 lab=VSS}
-T {core copy on the nmos gate
-line, tens of uA once running} -480 -90 0 0 0.2 0.2 {}
+T {mirrors x's excess 32 to 1,
+the pull fades as x falls} -260 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -220 0 0 {name=MSK l=16u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 -220 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} -180 -160 0 1 {name=l74 lab=VSS}
+T {diode on x} -300 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 -400 0 0 {name=MSR l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 -440 0 1 {name=l70 lab=VDD}
+C {lab_wire.sym} -480 -300 0 0 {name=l71 lab=SD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -460 -180 0 1 {name=MSD l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 -120 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -340 -180 0 0 {name=MSC l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 -120 0 1 {name=l24 lab=VSS}
+T {msr one unit of the core mirror, 1 uA
+msd, msc sink that copy against msp, so
+x falls once the core passes about 40%
+of its working current} -600 -90 0 0 0.2 0.2 {}
 T {cascode bias} 480 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MPB1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MPB1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -440 0 1 {name=l25 lab=VDD}
 C {lab_wire.sym} 520 -290 0 0 {name=l26 lab=NB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 -180 0 1 {name=MNB1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -181,33 +207,33 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 660 -180 0 0 {name=MNB2 l=4u w=2u ng=1 m=1 model=
 C {lab_pin.sym} 680 -120 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -400 0 0 {name=MPB l=9u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -440 0 1 {name=l29 lab=VDD}
-T {mpb w/l a ninth of the unit,
+T {mpb w/l a ninth of the core device,
 about 3 overdrives below vdd
-mpb1 half-unit copy, not cascoded
-because pc does not exist before it runs} 480 -20 0 0 0.2 0.2 {}
+mpb1 one unit, not cascoded because
+pc does not exist before it runs} 480 -20 0 0 0.2 0.2 {}
 T {ptat outputs, unit copies} 880 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MO1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MO1[1:2] l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -440 0 1 {name=l30 lab=VDD}
 C {lab_wire.sym} 920 -350 0 0 {name=l31 lab=O1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MO1C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MO1C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 0 {name=l32 lab=PC}
 C {lab_pin.sym} 920 -300 0 1 {name=l33 lab=VDD}
 T {q3 bias, 2 uA} 870 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -400 0 0 {name=MO2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -400 0 0 {name=MO2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -440 0 1 {name=l34 lab=VDD}
 C {lab_wire.sym} 1120 -350 0 0 {name=l35 lab=O2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MO2C l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MO2C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -300 0 0 {name=l36 lab=PC}
 C {lab_pin.sym} 1120 -300 0 1 {name=l37 lab=VDD}
 T {ota tail, 1 uA} 1070 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MO3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MO3 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -440 0 1 {name=l38 lab=VDD}
 C {lab_wire.sym} 1320 -350 0 0 {name=l39 lab=O3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -300 0 0 {name=MO3C l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -300 0 0 {name=MO3C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -300 0 0 {name=l40 lab=PC}
 C {lab_pin.sym} 1320 -300 0 1 {name=l41 lab=VDD}
 T {ota nmos bias, 1 uA} 1270 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MO4 l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MO4[1:2] l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -440 0 1 {name=l42 lab=VDD}
 C {lab_wire.sym} 1520 -350 0 0 {name=l43 lab=O4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=MO4C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -224,18 +250,18 @@ C {lab_pin.sym} 1720 -300 0 1 {name=l49 lab=VDD}
 T {rectifier sink, 1 uA,
 large because i_hot
 is a difference} 1670 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MO6 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MO6 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -440 0 1 {name=l50 lab=VDD}
 C {lab_wire.sym} 1920 -350 0 0 {name=l51 lab=O6}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -300 0 0 {name=MO6C l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -300 0 0 {name=MO6C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -300 0 0 {name=l52 lab=PC}
 C {lab_pin.sym} 1920 -300 0 1 {name=l53 lab=VDD}
 T {nmos cascode
 bias, 1 uA} 1870 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -400 0 0 {name=MO7 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -400 0 0 {name=MO7 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -440 0 1 {name=l54 lab=VDD}
 C {lab_wire.sym} 2120 -350 0 0 {name=l55 lab=O7}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=MO7C l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=MO7C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -300 0 0 {name=l56 lab=PC}
 C {lab_pin.sym} 2120 -300 0 1 {name=l57 lab=VDD}
 T {fast-start

@@ -68,6 +68,13 @@ N 1520 -70 1520 110 {lab=DR[2:4]}
 N 1480 -100 1480 -40 {lab=NCH}
 N 1480 140 1480 250 {lab=ISUM}
 N 1520 170 1520 200 {lab=VSS}
+N 1640 110 1640 60 {lab=DR[2:4]}
+N 1640 60 1520 60 {lab=DR[2:4]}
+N 1600 140 1600 250 {lab=ISUM}
+N 1640 170 1640 200 {lab=VSS}
+N 3010 330 3010 310 {lab=IBL}
+N 3010 390 3010 450 {lab=DK}
+N 3010 510 3010 540 {lab=VSS}
 N 1860 -70 1860 -40 {lab=NCH}
 N 1860 -130 1860 -160 {lab=VSS}
 N 1900 -100 1900 -300 {lab=RANGE_B}
@@ -100,8 +107,10 @@ N 3170 170 3170 200 {lab=VSS}
 N 3470 -130 3470 -300 {lab=IFS_D}
 N 3470 -70 3470 110 {lab=DF2}
 N 3430 -100 3430 80 {lab=NC}
-N 3430 140 3430 250 {lab=ISUM}
-N 3470 170 3470 200 {lab=VSS}
+N 3430 140 3430 220 {lab=ISUM}
+N 3430 220 3430 250 {lab=ISUM}
+N 3470 170 3470 190 {lab=DF2M}
+N 3470 250 3470 280 {lab=VSS}
 N 3920 50 3920 20 {lab=NC}
 N 3920 20 3850 20 {lab=NC}
 N 3850 20 3850 80 {lab=NC}
@@ -141,9 +150,9 @@ T {hot-end rectifier} 180 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -280 0 1 {name=MHP w=6u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -280 0 0 {name=l0 lab=VDD}
 T {takes the ptat excess over ic_hot} 180 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 580 -280 0 0 {name=MHO w=1.6u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 -280 0 0 {name=MHO w=2u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 1 {name=l1 lab=VDD}
-T {0.3 copy of i_hot into isum} 680 -300 0 0 0.2 0.2 {}
+T {a third of i_hot into isum} 680 -300 0 0 0.2 0.2 {}
 T {fitted for least span error} 680 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 140 0 1 {name=MH1 w=4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 140 0 0 {name=l2 lab=VSS}
@@ -156,19 +165,24 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 900 -100 0 0 {name=MNDC w=8u l=1u ng=1 m=1 model=
 C {lab_pin.sym} 920 -100 0 1 {name=l4 lab=VSS}
 T {low-voltage cascode} 1000 -110 0 0 0.2 0.2 {}
 C {lab_wire.sym} 920 20 0 1 {name=l5 lab=SD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 140 0 0 {name=MND w=8u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 140 0 0 {name=MND[1:4] w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 140 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 920 200 0 1 {name=l7 lab=VSS}
 T {summing diode, 4 uA} 1000 115 0 0 0.2 0.2 {}
 T {at 0.2 V overdrive} 1000 135 0 0 0.2 0.2 {}
+T {four units of 2 by 8 um; mf1 is one,
+the i_ref, i_dref and bias copies are
+no whole count and scale w} 850 270 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1050 80 0 1 {name=l8 lab=NC}
 C {lab_wire.sym} 1050 250 0 1 {name=l9 lab=ISUM}
 T {i_ref copies} 1200 -420 0 0 0.3 0.3 {}
+T {each section two units, w scaled from
+the diode's 2 um to 2.18 um} 1200 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=MR1C w=4.54u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -100 0 1 {name=l10 lab=VSS}
 T {short cascode on nc} 1300 -110 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1220 20 0 1 {name=l11 lab=DR1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 140 0 0 {name=MR1 w=4.54u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 140 0 0 {name=MR1[1:2] w=2.183u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 140 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l13 lab=VSS}
 T {2.5 uA, always on} 1300 115 0 0 0.2 0.2 {}
@@ -177,10 +191,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=MRC[2:4] w=4.54u l=1u ng=1 m=
 C {lab_pin.sym} 1520 -100 0 1 {name=l14 lab=VSS}
 T {short cascodes on nch} 1600 -110 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1520 20 0 1 {name=l15 lab=DR[2:4]}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 140 0 0 {name=MR[2:4] w=4.54u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 140 0 0 {name=MR[2:4] w=2.183u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 140 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 1520 200 0 1 {name=l17 lab=VSS}
-T {three more in the high range} 1600 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 140 0 0 {name=MRP[2:4] w=2.183u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 140 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 1640 200 0 1 {name=l59 lab=VSS}
+T {three more in the high range} 1700 130 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1650 -40 0 1 {name=l18 lab=NCH}
 T {range switch} 1780 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -100 2 0 {name=MS2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -195,7 +212,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2250 -100 0 0 {name=MDC[2:4] w=1.62u l=1u ng=1 m=
 C {lab_pin.sym} 2270 -100 0 1 {name=l22 lab=VSS}
 T {short cascodes on nch} 2350 -110 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2270 20 0 1 {name=l23 lab=DD[2:4]}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2250 140 0 0 {name=MD[2:4] w=1.62u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2250 140 0 0 {name=MD[2:4] w=1.475u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 140 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 2270 200 0 1 {name=l25 lab=VSS}
 T {0.32 of i_ref, high range} 2350 130 0 0 0.2 0.2 {}
@@ -203,7 +220,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2550 -100 0 0 {name=MD1C w=1.62u l=1u ng=1 m=1 mo
 C {lab_pin.sym} 2570 -100 0 1 {name=l26 lab=VSS}
 T {short cascode on nc} 2650 -110 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2570 20 0 1 {name=l27 lab=DD1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2550 140 0 0 {name=MD1 w=1.62u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2550 140 0 0 {name=MD1 w=1.475u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2570 140 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 2570 200 0 1 {name=l29 lab=VSS}
 T {0.32 of i_ref, always on} 2650 115 0 0 0.2 0.2 {}
@@ -213,10 +230,25 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2850 -100 0 0 {name=MBC w=4.54u l=1u ng=1 m=1 mod
 C {lab_pin.sym} 2870 -100 0 1 {name=l30 lab=VSS}
 T {short cascode on nc} 2950 -110 0 0 0.2 0.2 {}
 C {lab_wire.sym} 2870 20 0 1 {name=l31 lab=DB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2850 140 0 0 {name=MB w=4.54u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2850 140 0 0 {name=MB[1:2] w=2.12u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2870 140 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 2870 200 0 1 {name=l33 lab=VSS}
 T {2.5 uA in both ranges} 2950 130 0 0 0.2 0.2 {}
+T {two units, w scaled to 2.12 um} 2950 150 0 0 0.2 0.2 {}
+T {pcl kick} 2900 290 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2990 360 0 0 {name=MKP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3010 310 0 1 {name=l60 lab=IBL}
+C {lab_pin.sym} 3010 360 0 1 {name=l61 lab=IBL}
+C {lab_pin.sym} 2970 360 0 0 {name=l62 lab=NC}
+C {lab_wire.sym} 3010 420 0 1 {name=l63 lab=DK}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2990 480 0 0 {name=MK[1:8] w=2.12u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2970 480 0 0 {name=l64 lab=ISUM}
+C {lab_pin.sym} 3010 480 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 3010 540 0 1 {name=l66 lab=VSS}
+T {conducts while pcl sits a threshold above nc,
+so pcl comes down before lg is pulled; its
+own well, off at the working point} 3080 320 0 0 0.2 0.2 {}
+T {four times ibl, eight of its units} 3080 470 0 0 0.2 0.2 {}
 T {fast-start thresholds} 3100 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3150 -100 0 0 {name=MF1C w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3170 -100 0 1 {name=l34 lab=VSS}
@@ -230,11 +262,17 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3450 -100 0 0 {name=MF2C w=0.26u l=1u ng=1 m=1 mo
 C {lab_pin.sym} 3470 -100 0 1 {name=l38 lab=VSS}
 T {short cascode on nc} 3550 -110 0 0 0.2 0.2 {}
 C {lab_wire.sym} 3470 20 0 1 {name=l39 lab=DF2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3450 140 0 0 {name=MF2 w=0.26u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3450 140 0 0 {name=MF2 w=0.26u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3470 140 0 1 {name=l40 lab=VSS}
-C {lab_pin.sym} 3470 200 0 1 {name=l41 lab=VSS}
+C {lab_wire.sym} 3470 180 0 1 {name=l56 lab=DF2M}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3450 220 0 0 {name=MF2B w=0.26u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3470 220 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 3470 280 0 1 {name=l41 lab=VSS}
 T {dac line, 70 nA} 3550 115 0 0 0.2 0.2 {}
 T {0.7 of low-range replica} 3550 135 0 0 0.2 0.2 {}
+T {two of the diode's length in series,
+one alone would be narrower than
+the kit allows} 3550 200 0 0 0.2 0.2 {}
 T {nmos cascode bias} 3780 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3900 80 0 0 {name=MNC w=0.5u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 80 0 1 {name=l42 lab=VSS}

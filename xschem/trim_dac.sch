@@ -207,7 +207,7 @@ C {lab_pin.sym} 2600 0 0 0 {name=l45 lab=EN}
 T {fast start} 2740 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 170 2 0 {name=MFB w=0.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2740 170 0 0 {name=l46 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2860 0 0 0 {name=MFR w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2860 0 0 0 {name=MFR[1:4] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {four-unit replica against
 the threshold on ifs_d} 2900 115 0 0 0.2 0.2 {}
 T {sleep clamp} 3000 -120 0 0 0.3 0.3 {}
