@@ -44,9 +44,9 @@ vmb LEG_B gauge_b 0
 xgauge gauge_a gauge_b 0 gauge r0=10k
 
 .control
-save i(vma) i(vmb) v(ready) v(wake) v(xdut.xcore.xptat.e1) v(xdut.xcore.xptat.e2) v(xdut.xcore.vbe) v(xdut.xcore.pg) v(xdut.xcore.isum) v(xdut.xcore.lg) v(xdut.xcore.xctat.pgc) v(xdut.xcore.xctat.vrc) v(xdut.xcore.en_h) v(xdut.xcore.dg) v(xdut.xcore.pcl) v(xdut.xcore.ifs_l) v(xdut.xcore.range_h)
+save i(vma) i(vmb) v(ready) v(wake) v(xdut.xcore.xptat.e1) v(xdut.xcore.xptat.e2) v(xdut.xcore.vbe)
 tran 20n 50u
-write top.raw all
+write top.raw i(vma) i(vmb) v(ready) v(wake)
 meas tran vce_ptat_unit max v(xdut.xcore.xptat.e1)
 meas tran vce_ptat_array max v(xdut.xcore.xptat.e2)
 meas tran vce_ctat max v(xdut.xcore.vbe)

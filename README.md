@@ -55,34 +55,35 @@ Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size b
 
 ## Results
 
-Every figure below is from the drawn xschem schematics (no layout is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of this revision, whole, on 8 cores (42 minutes in CI on a clean clone), whose table is build/signoff/oribrix/spec/table.md. It ran with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method (see doc/design_notes.rst). Every transient in it ran to its end, and one dc operating point was not found (see the imbalance row). Rows that are open are listed, with their reasons, in signoff/pending.
+Every figure below is from the drawn xschem schematics (no layout is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of revision 54e6123, whole, on 8 cores in the work tree (about 19 minutes), whose table is build/signoff/oribrix/spec/table.md. It ran with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). Every simulation in it ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Whole circuit, leg error at ready, tt | 2% | 0.25% | tt, code 32, both ranges | signoff run, top | met |
-| Whole circuit, ready margin | 0 us or more | 0.79 us | ff_hot (1.54 us ss_cold, 1.82 us tt) | signoff run, top | met |
-| npn13G2 VCE, every state | 1.5 V | 0.83 V | ss_cold | signoff run, top | met |
-| Span error, -40 to 125 C, before trim | 2.5% | 0.72% | ss_cold, low range, 8.5 kOhm | signoff run, span | met |
-| Span error under mismatch, 40 samples | 2.5% | 2.19% | tt, low range, 11.5 kOhm, sample 3 | signoff run, span | met |
-| Span error, stretch | 1% | 0.72% | ss_cold | signoff run, span | met |
-| Trim DAC DNL under mismatch | 0.75 LSB | 0.30 LSB | ss_cold, low range, sample 2 | signoff run, dnl | met on the schematic; the extracted array is not drawn yet |
-| Trim DAC monotonic under mismatch | step of 0 or more | 0.70 LSB smallest step | ss_cold, low range, sample 2 | signoff run, dnl | met on the schematic |
-| Trim DAC LSB under mismatch | 0.09 to 0.11% | 0.1112% | ff_hot, low range, sample 5 (5 of 60 runs above 0.11%) | signoff run, dnl | open |
-| Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.48% and +3.13% | ss_cold, low range, samples 7 and 9 | signoff run, dnl | met |
-| Imbalance drift after a 27 C trim, under mismatch | 0.2% | 6.09% (after trim) | ss_cold, low range, sample 9, at -40 C only, where the dc sweep found no operating point; 0.087% or less in the other 59 runs | signoff run, trim | open |
-| Imbalance left by the code search at 27 C | 0.1% | 0.054% (after trim) | ss_cold, high range, sample 3 | signoff run, trim | met |
-| Settling to 0.1% after enable | 5 us | 4.10 us | ff_hot, low range | signoff run, wake | met |
-| Settling, stretch | 2 us | 4.10 us | ff_hot, low range (2.57 us at best, high range) | signoff run, wake | not met |
-| Leg current, 0 to 1.4 V, high range | 0.2% | 0.016% | ss_cold | signoff run, compliance | met |
-| Supply current beyond the excitation, tt | 50 uA | 44.6 uA | high range (32.0 uA low range) | signoff run, supply | met |
-| Power-down current at 125 C | 1 uA | 1.91 uA | ff_hot, 1.89 uA of it the sequencer's leakage from VDDL (0.36 uA tt, 0.06 uA ss_cold) | signoff run, sleep | open |
-| CTAT loop phase margin | 60 deg | 68 deg | ff_hot (71 at tt, 79 at ss_cold) | signoff run, loop | met |
-| PTAT start-up, current ratio | 0.98 | 0.00045 | ss_cold (1.00 at tt and ff_hot) | signoff run, startup | open |
+| Whole circuit, leg error at ready, tt | 2% | 0.39% | tt, code 32, both ranges | signoff run, top | met |
+| Whole circuit, ready margin | 0 us or more | -0.22 us | ss_cold (0.34 us tt, 0.86 us ff_hot) | signoff run, top | open |
+| npn13G2 VCE, every state | 1.5 V | 0.80 V | ss_cold | signoff run, top | met |
+| Span error, -40 to 125 C, before trim | 2.5% | 0.66% | ss_cold, high range, 11.5 kOhm | signoff run, span | met |
+| Span error under mismatch, 40 samples | 2.5% | 2.16% | tt, high range, 11.5 kOhm, sample 1 | signoff run, span | met |
+| Span error, stretch | 1% | 0.66% | ss_cold | signoff run, span | met |
+| Trim DAC DNL under mismatch | 0.75 LSB | 0.23 LSB | ss_cold, low range, sample 7 | signoff run, dnl | met on the schematic; the extracted array is not drawn yet |
+| Trim DAC monotonic under mismatch | step of 0 or more | 0.77 LSB smallest step | ss_cold, low range, sample 7 | signoff run, dnl | met on the schematic |
+| Trim DAC LSB under mismatch | 0.09 to 0.11% | 0.100 to 0.105% | ss_cold and ff_hot, low range | signoff run, dnl | met |
+| Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.76% and +2.99% | ss_cold, samples 3 and 1 | signoff run, dnl | met |
+| Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.086% (after trim) | ff_hot, high range, sample 3 | signoff run, trim | met |
+| Imbalance left by the code search at 27 C | 0.1% | 0.066% (after trim) | tt, high range, sample 6 | signoff run, trim | met |
+| Settling to 0.1% after enable | 5 us | 5.21 us | ss_cold, low range (4.61 us tt, 4.52 us ff_hot) | signoff run, wake | open |
+| Settling, stretch | 2 us | 5.21 us | ss_cold, low range (3.25 us at best, tt, high range) | signoff run, wake | not met |
+| Overshoot at wake (project row) | 10% | 11.2% | ss_cold, high range (7.2% tt, 7.2% ff_hot) | signoff run, wake | open |
+| Leg current, 0 to 1.4 V, high range | 0.2% | 0.019% | ss_cold | signoff run, compliance | met |
+| Supply current beyond the excitation, tt | 50 uA | 44.8 uA | high range (32.3 uA low range) | signoff run, supply | met |
+| Power-down current at 125 C | 1 uA | 1.91 uA | ff_hot, 1.89 uA of it the sequencer's leakage from VDDL (0.06 uA ss_cold) | signoff run, sleep | open |
+| CTAT loop phase margin | 60 deg | 68 deg | ff_hot (80 at ss_cold) | signoff run, loop | met |
+| PTAT start-up, current ratio | 0.98 | 1.00 | every corner | signoff run, startup | met |
 | Sequencer bench and reset test | 0 failures, 0 unknown | 0 and 0 | Icarus, RTL and netlist | signoff run, logic and reset | met |
 
-The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span, of the revision before cshunt was added). The signoff run gives I_HOT as 387 nA at 125 C (tt, low range, 8.5 kOhm).
+The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span, of the revision before cshunt was added). The signoff run of 4366e06 gave I_HOT as 387 nA at 125 C (tt, low range, 8.5 kOhm), and the span bench at tt of this revision gives 386 nA.
 
-The 30 fF that cshunt puts on every node loads the gate lines too. The wake bench at ff_hot in the low range gave 3.76 us with 10 fF (bench run) and 4.10 us with 30 fF (signoff run), so the setting moves the settling figures by about a tenth at that corner.
+The 30 fF that cshunt puts on every node loads the gate lines too. The wake bench at ff_hot in the low range gave 3.76 us with 10 fF (bench run) and 4.10 us with 30 fF (signoff run of 4366e06), so the setting moves the settling figures by about a tenth at that corner.
 
 ## Set-up
 
