@@ -107,4 +107,3 @@ def from_transient(path, leg_b="i(vmb)", leg_a="i(vma)"):
     except MeasError as exc:
         raise MeasError(f"{path}: {exc}") from None
     return from_weights(samples)
-
