@@ -17,8 +17,14 @@ xgauge gauge_a gauge_b 0 gauge r0=10k
 save i(vma) i(vmb)
 save @n.xdut.xctat.xcore.xmfb.nsg13_hv_pmos[ids] @n.xdut.xlegs.xmfb.nsg13_hv_pmos[ids] @n.xdut.xdac.xmfb.nsg13_hv_pmos[ids]
 save @n.xdut.xctat.xcore.xmfs.nsg13_hv_nmos[ids] @n.xdut.xsum.xmf1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmf2.nsg13_hv_nmos[ids]
+save @n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]
+save @n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids]
 tran 10n 22.5u
-write wake_57.raw i(vma) i(vmb)
+* dac current into leg b, for its delay behind leg a
+let idac = abs(@n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids])
+let idac = idac + abs(@n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids])
+let idac = idac + abs(@n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids])
+write wake_57.raw i(vma) i(vmb) idac
 
 * fast starts released: no boost device left above 1 nA, and the threshold of each
 let last = length(time) - 1
@@ -37,13 +43,25 @@ let threshold_dac_na = sink[last] * 1e9
 print boosts_on threshold_ctat_na threshold_leg_na threshold_dac_na
 alterparam code_x=32
 reset
+save i(vma) i(vmb)
+save @n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]
+save @n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids]
 tran 10n 22.5u
-write wake_32.raw i(vma) i(vmb)
+let idac = abs(@n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids])
+let idac = idac + abs(@n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids])
+let idac = idac + abs(@n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids])
+write wake_32.raw i(vma) i(vmb) idac
 * 8 C above the i_hot knee, near 42 C; reset reloads the deck's .temp, so the option follows it
 alterparam code_x=57
 reset
 option temp=50
+save i(vma) i(vmb)
+save @n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]
+save @n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids]
 tran 10n 22.5u
-write wake_knee.raw i(vma) i(vmb)
+let idac = abs(@n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids])
+let idac = idac + abs(@n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids])
+let idac = idac + abs(@n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids])
+write wake_knee.raw i(vma) i(vmb) idac
 .endc
 .end

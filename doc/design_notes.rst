@@ -35,6 +35,26 @@ copy were fitted again for it, the worst of forty samples at tt was 1.51%, insid
 row, although the delta-VBE spread of a single unit still dominates the mismatch. On the drawn schematics, whose
 netlists draw the samples on other devices, the same forty-sample run gives up to 2.19%.
 
+DAC current late at wake
+------------------------
+
+With a cascode on every DAC unit, the DAC current came on 2.3 to 2.6 us after the legs and
+then overshot to 1.65 times its final value at ss_cold, so leg B settled in 5.21 us and READY
+rose 0.22 us too early (signoff run of 54e6123). Each unit's cascode source node sits at 0 V
+after a long sleep and is charged at wake by its own unit current of 25 nA. The simulator
+setting puts 30 fF on every node, so each of the 95 nodes needed about 3 us, and the gate
+line's fast start pulled DG up to 0.2 V past its level while the nodes were still charging.
+With cshunt at 5 fF the same circuit settled in 3.35 us (bench run, wake at ss_cold, low
+range), which confirmed the cause, but that setting stopped the start-up bench at ff_hot.
+
+The unit cascodes are removed. The steering switch of each group runs saturated and holds
+the group node near 1.4 V, so only six group nodes charge at wake. The DAC fast-start
+threshold is now three of the diode's length in series (45 nA at ss_cold), half the
+low-range replica current. DG now dips 13 mV below its level at ss_cold in the low range,
+against 62 mV with the old threshold (bench runs of the wake deck, schematic). Settling is 4.20 us at ss_cold, 3.48 us at tt and 3.53 us at ff_hot, and the
+overshoot is 8.3% at worst (bench runs, wake, schematic, before trim). The DNL, LSB and reach
+were run again at ss_cold and ff_hot without the cascodes, and compliance at ss_cold.
+
 NaN from HBT self-heating in sleep
 ----------------------------------
 

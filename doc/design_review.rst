@@ -202,3 +202,39 @@ in the design and the bench or run that covers it. Rows whose bench is not built
      - R15 as built: the reference's length everywhere, a 4 by 8 um unit at 1 uA, widths scaled
        where a ratio is not whole.
      - supply (overhead), the wake bench's fast-start thresholds and dnl (reach) after R15.
+   * - R27
+     - At every corner the DAC current came on 2.3 to 2.6 us after the legs and then rose to
+       1.65 times its final value (ss_cold). This one event set the settling (5.21 us), overshoot
+       (11.2%) and ready-margin (-0.22 us) misses at ss_cold.
+     - serious
+     - Each of the 95 DAC units had its own cascode, and each cascode source node sat at 0 V in
+       sleep. At wake every unit had to charge its own node to about 2.3 V from its 25 nA, which
+       takes about 3 us with the 30 fF that the simulator setting puts on every node, while the
+       gate line was pulled past its level to hurry them. The unit cascodes are removed: each
+       group's steering switch runs saturated and holds the group node, so six group nodes are
+       left to charge instead of 95 unit nodes. The DAC fast-start threshold is lowered from 0.74
+       to 0.5 of the low-range replica current, so that the boost lets go above the level.
+     - ``wake`` at every corner in both ranges, which prints ``dac_delay_us``, the delay from leg
+       A to the DAC current at half of their final values; ``top`` at every corner; ``dnl`` for
+       the LSB and reach without the cascodes; ``compliance``.
+   * - R28
+     - Span error under mismatch on seeds other than CI's reached 2.28% at tt, and at ss_cold the
+       mean plus three sigma of the hot end comes to about 2.7% with the spread seen at tt.
+     - serious
+     - Open. Taken with the power-down and corners part: the span bench under mismatch at
+       ss_cold and ff_hot, outside CI with the crossings, with mean and three sigma.
+     - Not run yet.
+   * - R29
+     - The sequencer needs no state in sleep, yet all its cells leak from VDDL (1.89 uA at
+       ff_hot). Switching its supply off in sleep is a route not weighed before.
+     - serious
+     - Open. Taken with the power-down and corners part, weighed with the routes of R17 and R21
+       by measured cell and header leakage.
+     - Not run yet.
+   * - R30
+     - doc/ptat_core.png showed the PTAT core before the whole-unit mirrors and the current-mode
+       start-up.
+     - moderate
+     - Rendered again by ``make pictures`` from the drawing as it is. Every committed picture is
+       rendered again, by its generator, in the commit that changes its source.
+     - ``make pictures``; the picture committed with its source.

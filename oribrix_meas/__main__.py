@@ -36,6 +36,8 @@ def parser():
     command.add_argument("--vector", action="append", required=True, dest="vectors")
     command.add_argument("--final", type=number, help="final time (s), default enable + 20e-6")
     command.add_argument("--band", type=number, default=settle.BAND, help="relative band")
+    command.add_argument("--delay", nargs=2, metavar=("FIRST", "SECOND"),
+                         help="also print the delay from FIRST to SECOND, each at half its final value")
     command = commands.add_parser("imbalance", help="trimmed leg imbalance over temperature")
     command.add_argument("raws", nargs="+", help="raw files of trimmed temperature sweeps")
     command.add_argument("--a", default="v(leg_a)", help="leg A voltage vector")
@@ -69,7 +71,8 @@ def main(argv=None):
         elif args.command == "imbalance":
             figures = imbalance.from_files(args.raws, args.a, args.b)
         else:
-            figures = settle.from_files(args.raws, args.vectors, args.en, args.final, args.band)
+            figures = settle.from_files(args.raws, args.vectors, args.en, args.final, args.band,
+                                         args.delay)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasError(f"{name} is not finite")

@@ -59,11 +59,28 @@ def overshoot(time, current, enable, final_time=None):
     return max(0.0, float(np.max(window(time, current, enable, final_time)[1])))
 
 
-def from_files(paths, names, enable, final_time=None, band=BAND):
+def arrival_time(time, current, enable, final_time=None, fraction=0.5):
+    if not 0 < fraction < 1:
+        raise MeasError(f"fraction {fraction:g} must lie between 0 and 1")
+    times, deviation = window(time, current, enable, final_time)
+    level = fraction - 1
+    # the window ends on the final value itself, so the level is always reached
+    reached = np.flatnonzero(deviation >= level)
+    if reached[0] == 0:
+        raise MeasError(f"current is already at {fraction:g} of final when enable rises")
+
+    # first crossing, interpolated on the segment that reaches the level
+    first = reached[0]
+    share = (level - deviation[first - 1]) / (deviation[first] - deviation[first - 1])
+    return float(times[first - 1] + share * (times[first] - times[first - 1]) - enable)
+
+
+def from_files(paths, names, enable, final_time=None, band=BAND, delay=None):
     if not names:
         raise MeasError("no vector given")
     worst = None
     peak = 0.0
+    late = None
     for path in paths:
         plots = [plot for plot in raw.read(path) if plot.scale == "time"]
         if not plots:
@@ -77,6 +94,17 @@ def from_files(paths, names, enable, final_time=None, band=BAND):
                 except MeasError as exc:
                     raise MeasError(f"{path}: {name}: {exc}") from None
                 worst = settle if worst is None else max(worst, settle)
+            if delay:
+                try:
+                    time = raw.vector(plot, "time")
+                    first, second = (arrival_time(time, raw.vector(plot, name), enable, final_time)
+                                     for name in delay)
+                except MeasError as exc:
+                    raise MeasError(f"{path}: delay: {exc}") from None
+                late = second - first if late is None else max(late, second - first)
     if worst is None:
         raise MeasError("no raw file given")
-    return {"settle_us": 1e6 * worst, "overshoot_pct": 100 * peak}
+    figures = {"settle_us": 1e6 * worst, "overshoot_pct": 100 * peak}
+    if delay:
+        figures["dac_delay_us"] = 1e6 * late
+    return figures

@@ -236,3 +236,17 @@ def test_cases_match_ngspice(tmp_path, deck):
             assert list(new.vectors) == list(old.vectors)
             for name in new.vectors:
                 np.testing.assert_allclose(new.vectors[name], old.vectors[name], rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("order", [["a", "b"], ["b", "a"]])
+def test_settle_delay_is_the_latest(order):
+    paths = [CASES / f"meas_settle_{name}.raw" for name in order]
+    values = figures("settle", *paths, "--en", "1e-6", "--vector", "i(vla)", "--delay", "i(vla)", "i(vlb)")
+    assert values["dac_delay_us"] == pytest.approx(0.3 * np.log(2), rel=1e-3)
+    values = figures("settle", *paths, "--en", "1e-6", "--vector", "i(vla)", "--delay", "i(vlb)", "i(vla)")
+    assert values["dac_delay_us"] == pytest.approx(-0.1 * np.log(2), rel=1e-3)
+
+
+def test_settle_delay_needs_its_vectors():
+    arguments = ["--en", "1e-6", "--vector", "i(vla)", "--delay", "i(vla)", "i(nosuch)"]
+    assert "i(nosuch)" in fails("settle", CASES / "meas_settle_a.raw", *arguments)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from oribrix_meas import MeasError
-from oribrix_meas.settle import overshoot, settle_time
+from oribrix_meas.settle import arrival_time, overshoot, settle_time
 
 ENABLE = 1e-6
 TAU = 0.5e-6
@@ -116,3 +116,30 @@ def test_overshoot_ignores_the_time_before_enable():
 def test_overshoot_of_a_fall_from_above():
     current = LEG * (1 + 3 * np.exp(-np.clip(TIME - ENABLE, 0, None) / TAU))
     assert overshoot(TIME, current, ENABLE) == pytest.approx(3, rel=1e-9)
+
+
+def test_arrival_of_exponential_rise():
+    assert arrival_time(TIME, rising(), ENABLE) == pytest.approx(TAU * np.log(2), rel=1e-5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_arrival_of_late_rise(sign):
+    late = 3e-6
+    current = sign * np.where(TIME < late, 0.0, LEG * (1 - np.exp(-(TIME - late) / TAU)))
+    assert arrival_time(TIME, current, ENABLE) == pytest.approx(late - ENABLE + TAU * np.log(2), rel=1e-5)
+
+
+def test_arrival_level():
+    assert arrival_time(TIME, rising(), ENABLE, fraction=0.9) == pytest.approx(TAU * np.log(10), rel=1e-5)
+
+
+@pytest.mark.parametrize(
+    "current, message",
+    [
+        (np.full(TIME.size, LEG), "already at"),
+        (np.where(TIME < 20e-6, LEG, 0.0), "zero at the final time"),
+    ],
+)
+def test_arrival_fails(current, message):
+    with pytest.raises(MeasError, match=message):
+        arrival_time(TIME, current, ENABLE)

@@ -110,7 +110,9 @@ N 3430 -100 3430 80 {lab=NC}
 N 3430 140 3430 220 {lab=ISUM}
 N 3430 220 3430 250 {lab=ISUM}
 N 3470 170 3470 190 {lab=DF2M}
-N 3470 250 3470 280 {lab=VSS}
+N 3470 250 3470 270 {lab=DF2N}
+N 3470 330 3470 360 {lab=VSS}
+N 3430 250 3430 300 {lab=ISUM}
 N 3920 50 3920 20 {lab=NC}
 N 3920 20 3850 20 {lab=NC}
 N 3850 20 3850 80 {lab=NC}
@@ -267,10 +269,14 @@ C {lab_pin.sym} 3470 140 0 1 {name=l40 lab=VSS}
 C {lab_wire.sym} 3470 180 0 1 {name=l56 lab=DF2M}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3450 220 0 0 {name=MF2B w=0.26u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3470 220 0 1 {name=l57 lab=VSS}
-C {lab_pin.sym} 3470 280 0 1 {name=l41 lab=VSS}
-T {dac line, 70 nA} 3550 115 0 0 0.2 0.2 {}
-T {0.7 of low-range replica} 3550 135 0 0 0.2 0.2 {}
-T {two of the diode's length in series,
+C {lab_wire.sym} 3470 260 0 1 {name=l67 lab=DF2N}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3450 300 0 0 {name=MF2D w=0.26u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3470 300 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 3470 360 0 1 {name=l41 lab=VSS}
+T {dac line, 45 nA} 3550 115 0 0 0.2 0.2 {}
+T {half the low-range replica, so that the
+boost lets go above the level, not past it} 3550 135 0 0 0.2 0.2 {}
+T {three of the diode's length in series,
 one alone would be narrower than
 the kit allows} 3550 200 0 0 0.2 0.2 {}
 T {nmos cascode bias} 3780 -420 0 0 0.3 0.3 {}

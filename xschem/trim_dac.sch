@@ -6,23 +6,16 @@ S {}
 E {}
 N -300 -70 3080 -70 {lab=VDD}
 N -300 60 2840 60 {lab=DG}
-N -300 230 2380 230 {lab=PCL}
 N 220 450 3260 450 {lab=LEG_B}
 N 420 490 3260 490 {lab=DUMP}
 N 20 -70 20 -30 {lab=VDD}
 N 20 -30 20 0 {lab=VDD}
 N -20 0 -20 60 {lab=DG}
-N 20 30 20 110 {lab=DD[1:32]}
-N -20 140 -20 230 {lab=PCL}
-N 20 170 20 190 {lab=DG}
-N 20 190 160 190 {lab=DG}
-N 160 190 160 60 {lab=DG}
+N 20 30 20 60 {lab=DG}
 N 320 -70 320 -30 {lab=VDD}
 N 320 -30 320 0 {lab=VDD}
 N 280 0 280 60 {lab=DG}
-N 320 30 320 110 {lab=DU1}
-N 280 140 280 230 {lab=PCL}
-N 320 170 320 300 {lab=G0}
+N 320 30 320 300 {lab=G0}
 N 220 300 420 300 {lab=G0}
 N 220 300 220 330 {lab=G0}
 N 420 300 420 330 {lab=G0}
@@ -31,9 +24,7 @@ N 420 390 420 490 {lab=DUMP}
 N 740 -70 740 -30 {lab=VDD}
 N 740 -30 740 0 {lab=VDD}
 N 700 0 700 60 {lab=DG}
-N 740 30 740 110 {lab=DU[2:3]}
-N 700 140 700 230 {lab=PCL}
-N 740 170 740 300 {lab=G1}
+N 740 30 740 300 {lab=G1}
 N 640 300 840 300 {lab=G1}
 N 640 300 640 330 {lab=G1}
 N 840 300 840 330 {lab=G1}
@@ -42,9 +33,7 @@ N 840 390 840 490 {lab=DUMP}
 N 1160 -70 1160 -30 {lab=VDD}
 N 1160 -30 1160 0 {lab=VDD}
 N 1120 0 1120 60 {lab=DG}
-N 1160 30 1160 110 {lab=DU[4:7]}
-N 1120 140 1120 230 {lab=PCL}
-N 1160 170 1160 300 {lab=G2}
+N 1160 30 1160 300 {lab=G2}
 N 1060 300 1260 300 {lab=G2}
 N 1060 300 1060 330 {lab=G2}
 N 1260 300 1260 330 {lab=G2}
@@ -53,9 +42,7 @@ N 1260 390 1260 490 {lab=DUMP}
 N 1580 -70 1580 -30 {lab=VDD}
 N 1580 -30 1580 0 {lab=VDD}
 N 1540 0 1540 60 {lab=DG}
-N 1580 30 1580 110 {lab=DU[8:15]}
-N 1540 140 1540 230 {lab=PCL}
-N 1580 170 1580 300 {lab=G3}
+N 1580 30 1580 300 {lab=G3}
 N 1480 300 1680 300 {lab=G3}
 N 1480 300 1480 330 {lab=G3}
 N 1680 300 1680 330 {lab=G3}
@@ -64,9 +51,7 @@ N 1680 390 1680 490 {lab=DUMP}
 N 2000 -70 2000 -30 {lab=VDD}
 N 2000 -30 2000 0 {lab=VDD}
 N 1960 0 1960 60 {lab=DG}
-N 2000 30 2000 110 {lab=DU[16:31]}
-N 1960 140 1960 230 {lab=PCL}
-N 2000 170 2000 300 {lab=G4}
+N 2000 30 2000 300 {lab=G4}
 N 1900 300 2100 300 {lab=G4}
 N 1900 300 1900 330 {lab=G4}
 N 2100 300 2100 330 {lab=G4}
@@ -75,9 +60,7 @@ N 2100 390 2100 490 {lab=DUMP}
 N 2420 -70 2420 -30 {lab=VDD}
 N 2420 -30 2420 0 {lab=VDD}
 N 2380 0 2380 60 {lab=DG}
-N 2420 30 2420 110 {lab=DU[32:63]}
-N 2380 140 2380 230 {lab=PCL}
-N 2420 170 2420 300 {lab=G5}
+N 2420 30 2420 300 {lab=G5}
 N 2320 300 2520 300 {lab=G5}
 N 2320 300 2320 330 {lab=G5}
 N 2520 300 2520 330 {lab=G5}
@@ -103,7 +86,6 @@ C {iopin.sym} 3260 260 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 3260 0 0 0 {name=p3 lab=EN}
 C {iopin.sym} -300 60 0 1 {name=p4 lab=DG}
 C {iopin.sym} 3260 100 0 0 {name=p5 lab=IFS_D}
-C {iopin.sym} -300 230 0 1 {name=p6 lab=PCL}
 C {iopin.sym} 460 560 0 0 {name=p7 lab=T0}
 C {iopin.sym} 880 560 0 0 {name=p8 lab=T1}
 C {iopin.sym} 1300 560 0 0 {name=p9 lab=T2}
@@ -124,15 +106,13 @@ T {long and narrow unit,
 10 um2 for 2% sigma} -250 -20 0 0 0.2 0.2 {}
 T {32 units, twice the gm of 16
 for a faster gate line} -250 90 0 0 0.2 0.2 {}
+T {no cascode on the units: the steering switch
+runs saturated and holds the group node, and
+a cascode node per unit, charged from 0 V by
+25 nA at wake, held the dac back by 2 us} 60 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MD[1:32] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 20 95 0 0 {name=l1 lab=DD[1:32]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 140 0 0 {name=MDC[1:32] w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 140 0 1 {name=l2 lab=VDD}
 T {bit 0, 1 unit} 240 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MU1 w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 320 95 0 0 {name=l3 lab=DU1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 140 0 0 {name=MU1C w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 140 0 1 {name=l4 lab=VDD}
 C {lab_wire.sym} 320 280 0 0 {name=l5 lab=G0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 360 0 0 {name=MSL0 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 360 0 1 {name=MSD0 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -142,9 +122,6 @@ C {lab_pin.sym} 220 360 0 1 {name=l8 lab=VDD}
 C {lab_pin.sym} 420 360 0 0 {name=l9 lab=VDD}
 T {bit 1, 2 units} 660 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MU[2:3] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 740 95 0 0 {name=l10 lab=DU[2:3]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 140 0 0 {name=MUC[2:3] w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 140 0 1 {name=l11 lab=VDD}
 C {lab_wire.sym} 740 280 0 0 {name=l12 lab=G1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 360 0 0 {name=MSL1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 360 0 1 {name=MSD1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -154,9 +131,6 @@ C {lab_pin.sym} 640 360 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 840 360 0 0 {name=l16 lab=VDD}
 T {bit 2, 4 units} 1080 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 0 0 0 {name=MU[4:7] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1160 95 0 0 {name=l17 lab=DU[4:7]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 140 0 0 {name=MUC[4:7] w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 140 0 1 {name=l18 lab=VDD}
 C {lab_wire.sym} 1160 280 0 0 {name=l19 lab=G2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 360 0 0 {name=MSL2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 360 0 1 {name=MSD2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -166,9 +140,6 @@ C {lab_pin.sym} 1060 360 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 1260 360 0 0 {name=l23 lab=VDD}
 T {bit 3, 8 units} 1500 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=MU[8:15] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 1580 95 0 0 {name=l24 lab=DU[8:15]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 140 0 0 {name=MUC[8:15] w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 140 0 1 {name=l25 lab=VDD}
 C {lab_wire.sym} 1580 280 0 0 {name=l26 lab=G3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1460 360 0 0 {name=MSL3 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 360 0 1 {name=MSD3 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -178,9 +149,6 @@ C {lab_pin.sym} 1480 360 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 1680 360 0 0 {name=l30 lab=VDD}
 T {bit 4, 16 units} 1920 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 0 0 0 {name=MU[16:31] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 2000 95 0 0 {name=l31 lab=DU[16:31]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1980 140 0 0 {name=MUC[16:31] w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2000 140 0 1 {name=l32 lab=VDD}
 C {lab_wire.sym} 2000 280 0 0 {name=l33 lab=G4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1880 360 0 0 {name=MSL4 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2120 360 0 1 {name=MSD4 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -190,9 +158,6 @@ C {lab_pin.sym} 1900 360 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 2100 360 0 0 {name=l37 lab=VDD}
 T {bit 5, 32 units} 2340 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MU[32:63] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_wire.sym} 2420 95 0 0 {name=l38 lab=DU[32:63]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 140 0 0 {name=MUC[32:63] w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 140 0 1 {name=l39 lab=VDD}
 C {lab_wire.sym} 2420 280 0 0 {name=l40 lab=G5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 360 0 0 {name=MSL5 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2540 360 0 1 {name=MSD5 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

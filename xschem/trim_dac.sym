@@ -25,9 +25,6 @@ T {DG} -95 54 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=IFS_D dir=inout sim_pinnumber=5}
 L 7 -120 80 -100 80 {}
 T {IFS_D} -95 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=PCL dir=inout sim_pinnumber=6}
-L 7 -120 100 -100 100 {}
-T {PCL} -95 94 0 0 0.15 0.15 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=T0 dir=inout sim_pinnumber=7}
 L 7 -120 120 -100 120 {}
 T {T0} -95 114 0 0 0.15 0.15 {}

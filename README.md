@@ -55,12 +55,12 @@ Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size b
 
 ## Results
 
-Every figure below is from the drawn xschem schematics (no layout is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of revision 54e6123, whole, on 8 cores in the work tree (about 19 minutes), whose table is build/signoff/oribrix/spec/table.md. It ran with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). Every simulation in it ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending.
+Every figure below is from the drawn xschem schematics (no layout is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of revision 54e6123, whole, on 8 cores in the work tree (about 19 minutes), whose table is build/signoff/oribrix/spec/table.md. It ran with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). Every simulation in it ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending. "Bench runs of 1b" are `signoff sim signoff/oribrix.toml BENCH --corner C` of the revision that removed the DAC unit cascodes, with the same options; they replace the signoff run's figures in the rows that name them.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | Whole circuit, leg error at ready, tt | 2% | 0.39% | tt, code 32, both ranges | signoff run, top | met |
-| Whole circuit, ready margin | 0 us or more | -0.22 us | ss_cold (0.34 us tt, 0.86 us ff_hot) | signoff run, top | open |
+| Whole circuit, ready margin | 0 us or more | 1.02 us | ff_hot (1.25 us ss_cold, 1.67 us tt) | bench runs of 1b, top | met |
 | npn13G2 VCE, every state | 1.5 V | 0.80 V | ss_cold | signoff run, top | met |
 | Span error, -40 to 125 C, before trim | 2.5% | 0.66% | ss_cold, high range, 11.5 kOhm | signoff run, span | met |
 | Span error under mismatch, 40 samples | 2.5% | 2.16% | tt, high range, 11.5 kOhm, sample 1 | signoff run, span | met |
@@ -71,9 +71,9 @@ Every figure below is from the drawn xschem schematics (no layout is drawn yet) 
 | Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.76% and +2.99% | ss_cold, samples 3 and 1 | signoff run, dnl | met |
 | Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.086% (after trim) | ff_hot, high range, sample 3 | signoff run, trim | met |
 | Imbalance left by the code search at 27 C | 0.1% | 0.066% (after trim) | tt, high range, sample 6 | signoff run, trim | met |
-| Settling to 0.1% after enable | 5 us | 5.21 us | ss_cold, low range (4.61 us tt, 4.52 us ff_hot) | signoff run, wake | open |
-| Settling, stretch | 2 us | 5.21 us | ss_cold, low range (3.25 us at best, tt, high range) | signoff run, wake | not met |
-| Overshoot at wake (project row) | 10% | 11.2% | ss_cold, high range (7.2% tt, 7.2% ff_hot) | signoff run, wake | open |
+| Settling to 0.1% after enable | 5 us | 4.20 us | ss_cold, low range (3.48 us tt, 3.53 us ff_hot) | bench runs of 1b, wake | met |
+| Settling, stretch | 2 us | 4.20 us | ss_cold, low range (3.38 us at best, tt, high range) | bench runs of 1b, wake | not met |
+| Overshoot at wake (project row) | 10% | 8.3% | ss_cold, high range (7.1% tt, 7.2% ff_hot) | bench runs of 1b, wake | met |
 | Leg current, 0 to 1.4 V, high range | 0.2% | 0.019% | ss_cold | signoff run, compliance | met |
 | Supply current beyond the excitation, tt | 50 uA | 44.8 uA | high range (32.3 uA low range) | signoff run, supply | met |
 | Power-down current at 125 C | 1 uA | 1.91 uA | ff_hot, 1.89 uA of it the sequencer's leakage from VDDL (0.06 uA ss_cold) | signoff run, sleep | open |
