@@ -5,10 +5,10 @@ XSCHEM := xschem -q -x --rcfile $(KIT_XSCHEM)/xschemrc --tcl 'set undo_type memo
 CELLS := ptat_core ctat_core ctat_ota sum_mirror output_legs trim_dac level_shifter
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all requirements netlists top check test signoff pictures clean
+.PHONY: all requirements netlists layout model flow records top check test signoff pictures clean
 .DELETE_ON_ERROR:
 
-all: netlists wake_seq_synth top
+all: netlists wake_seq_synth model top
 
 include synth/synth.mk
 
@@ -20,17 +20,42 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && $(XSCHEM) -n -s -o ../build/xschem $*.sch
 	@test -s $@
 
+# the drawn trim dac; magic exits 0 even when its script fails, so the gds is checked
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/trim_dac.gds
+
+build/layout/trim_dac.gds: layout/trim_dac.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/trim_dac.tcl > build/layout/trim_dac.log 2>&1 < /dev/null
+	@test -s $@
+
+# the verilog-a model, loaded by every simulation through the configuration
+model: build/model/oribrix.osdi
+
+build/model/oribrix.osdi: model/oribrix.va
+	@mkdir -p build/model
+	openvaf model/oribrix.va -o $@
+
+# the records too long for ci, from the model
+records: requirements model
+	python3 bench/records.py
+
+# the sequencer through the kit's stock openroad flow
+flow:
+	bash flow/wake_seq.sh
+
 # the python packages that the benches and tests import
 requirements:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-top: requirements netlists wake_seq_synth
+top: requirements netlists wake_seq_synth model
 	signoff sim signoff/oribrix.toml top --corner tt
 
 test: requirements
 	python3 -m pytest -q tests
 
-signoff: netlists wake_seq_synth
+signoff: netlists wake_seq_synth layout model
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
@@ -38,11 +63,14 @@ check: test signoff
 clean:
 	rm -rf build
 
-# the leaf picture in the documents, rendered in batch from the drawn schematic
-pictures: doc/ptat_core.png
+# the pictures in the documents, rendered in batch from the drawn schematic and layout
+pictures: doc/ptat_core.png doc/trim_dac_layout.png
 
 doc/ptat_core.png: xschem/ptat_core.sch xschem/ptat_core.sym
 	@mkdir -p $(HOME)/.xschem build/pictures
 	cd xschem && $(XSCHEM) --preinit 'set dark_colorscheme 0' \
 	  --command 'xschem print svg ../build/pictures/ptat_core.svg 2000 700 -580 -600 2220 380; exit' ptat_core.sch
 	rsvg-convert -b white build/pictures/ptat_core.svg -o $@
+
+doc/trim_dac_layout.png: build/layout/trim_dac.gds layout/render.py
+	$${PYTHON_EXE:-python3} layout/render.py build/layout/trim_dac.gds $@

@@ -2,7 +2,7 @@
 * codes 0, 1, 2, 4, 8, 16, 32, then 31 and 63 to show that the bit weights add up
 * their dc values hold code_x for dc analyses
 
-.param code_x=0 step=0.2u
+.param code_x=0 step=1.5u
 .param bit0={floor(code_x/1) - 2*floor(code_x/2)}
 .param bit1={floor(code_x/2) - 2*floor(code_x/4)}
 .param bit2={floor(code_x/4) - 2*floor(code_x/8)}

@@ -35,7 +35,7 @@ WEIGHTS = """trim dac bit weights at 27 C
 option temp=27
 save i(vma) i(vmb)
 * static codes in a transient, because a dc sweep can flip the level shifters' latches
-tran 10n 2.8u
+tran 10n 14.5u
 write weights.raw i(vma) i(vmb)
 .endc
 .end

@@ -14,26 +14,32 @@ vmb LEG_B gauge_b 0
 xgauge gauge_a gauge_b 0 gauge r0=10k
 
 .control
+* leg b's main part against leg a, from a wake at code 0 with no dac current in leg b;
+* the dac's own devices are not probed, because the drawn array is simulated as extracted
+alterparam code_x=0
+reset
 save i(vma) i(vmb)
-save @n.xdut.xctat.xcore.xmfb.nsg13_hv_pmos[ids] @n.xdut.xlegs.xmfb.nsg13_hv_pmos[ids] @n.xdut.xdac.xmfb.nsg13_hv_pmos[ids]
+tran 10n 10u
+let last = length(time) - 1
+let main_ratio = i(vmb)[last] / i(vma)[last]
+
+alterparam code_x=57
+reset
+save i(vma) i(vmb) v(xdut.ifs_d) v(xdut.dg)
+save @n.xdut.xctat.xcore.xmfb.nsg13_hv_pmos[ids] @n.xdut.xlegs.xmfb.nsg13_hv_pmos[ids]
 save @n.xdut.xctat.xcore.xmfs.nsg13_hv_nmos[ids] @n.xdut.xsum.xmf1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmf2.nsg13_hv_nmos[ids]
-save @n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]
-save @n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids]
 tran 10n 22.5u
-* dac current into leg b, for its delay behind leg a
-let idac = abs(@n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids])
-let idac = idac + abs(@n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids])
-let idac = idac + abs(@n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids])
+let idac = i(vmb) - tran1.main_ratio * i(vma)
 write wake_57.raw i(vma) i(vmb) idac
 
-* fast starts released: no boost device left above 1 nA, and the threshold of each
+* fast starts released: no boost device left above 1 nA, the dac's boost gate above the
+* line it pulls, and the threshold of each
 let last = length(time) - 1
 let boost = abs(@n.xdut.xctat.xcore.xmfb.nsg13_hv_pmos[ids])
 let boosts_on = boost[last] gt 1e-9
 let boost = abs(@n.xdut.xlegs.xmfb.nsg13_hv_pmos[ids])
 let boosts_on = boosts_on + (boost[last] gt 1e-9)
-let boost = abs(@n.xdut.xdac.xmfb.nsg13_hv_pmos[ids])
-let boosts_on = boosts_on + (boost[last] gt 1e-9)
+let boosts_on = boosts_on + (v(xdut.ifs_d)[last] lt v(xdut.dg)[last])
 let sink = abs(@n.xdut.xctat.xcore.xmfs.nsg13_hv_nmos[ids])
 let threshold_ctat_na = sink[last] * 1e9
 let sink = abs(@n.xdut.xsum.xmf1.nsg13_hv_nmos[ids])
@@ -41,27 +47,21 @@ let threshold_leg_na = sink[last] * 1e9
 let sink = abs(@n.xdut.xsum.xmf2.nsg13_hv_nmos[ids])
 let threshold_dac_na = sink[last] * 1e9
 print boosts_on threshold_ctat_na threshold_leg_na threshold_dac_na
+
 alterparam code_x=32
 reset
 save i(vma) i(vmb)
-save @n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]
-save @n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids]
 tran 10n 22.5u
-let idac = abs(@n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids])
-let idac = idac + abs(@n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids])
-let idac = idac + abs(@n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids])
+let idac = i(vmb) - tran1.main_ratio * i(vma)
 write wake_32.raw i(vma) i(vmb) idac
+
 * 8 C above the i_hot knee, near 42 C; reset reloads the deck's .temp, so the option follows it
 alterparam code_x=57
 reset
 option temp=50
 save i(vma) i(vmb)
-save @n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]
-save @n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids] @n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids]
 tran 10n 22.5u
-let idac = abs(@n.xdut.xdac.xmsl0.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl1.nsg13_hv_pmos[ids])
-let idac = idac + abs(@n.xdut.xdac.xmsl2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl3.nsg13_hv_pmos[ids])
-let idac = idac + abs(@n.xdut.xdac.xmsl4.nsg13_hv_pmos[ids]) + abs(@n.xdut.xdac.xmsl5.nsg13_hv_pmos[ids])
+let idac = i(vmb) - tran1.main_ratio * i(vma)
 write wake_knee.raw i(vma) i(vmb) idac
 .endc
 .end

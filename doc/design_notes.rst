@@ -47,12 +47,17 @@ line's fast start pulled DG up to 0.2 V past its level while the nodes were stil
 With cshunt at 5 fF the same circuit settled in 3.35 us (bench run, wake at ss_cold, low
 range), which confirmed the cause, but that setting stopped the start-up bench at ff_hot.
 
-The unit cascodes are removed. The steering switch of each group runs saturated and holds
-the group node near 1.4 V, so only six group nodes charge at wake. The DAC fast-start
+The unit cascodes are removed. The steering switches were PMOS at first, which ran
+saturated and held each group node 1.3 V above its output. On the drawn array the LSB
+group's node carries about 80 fF (the simulator's 30 fF and 49 fF of extracted wiring), and
+its one unit took 4 us to charge it, so leg B settled in 6.94 us at ss_cold in the low range
+(bench run, wake, extracted array). The switches are now NMOS with their gates at VDD when
+on, so each group node sits within millivolts of LEG_B or DUMP and needs no charge at wake.
+The DAC fast-start
 threshold is now three of the diode's length in series (45 nA at ss_cold), half the
 low-range replica current. DG now dips 13 mV below its level at ss_cold in the low range,
-against 62 mV with the old threshold (bench runs of the wake deck, schematic). Settling is 4.20 us at ss_cold, 3.48 us at tt and 3.53 us at ff_hot, and the
-overshoot is 8.3% at worst (bench runs, wake, schematic, before trim). The DNL, LSB and reach
+against 62 mV with the old threshold (bench runs of the wake deck, schematic). Settling is 4.20 us at ss_cold, 3.58 us at tt and 3.53 us at ff_hot, and the
+overshoot is 8.3% at worst (bench runs, wake, extracted array, before trim). The DNL, LSB and reach
 were run again at ss_cold and ff_hot without the cascodes, and compliance at ss_cold.
 
 NaN from HBT self-heating in sleep
@@ -112,6 +117,14 @@ build the 64 codes, from which DNL, the smallest step, LSB and reach are taken, 
 and 63 show how far the weights fail to add up (``dnl.additivity_lsb``, at most 0.06 LSB at
 tt). A run takes about 17 s against 97 s. The trim bench takes its code search from the same
 weights.
+
+With NMOS steering switches each group node follows its output, so a code change while
+awake swings the group nodes and kicks the gate line through their coupling to it, and the
+DAC needs about 1 us to settle. At 0.2 us a step the weights missed by up to 1.8 LSB of
+additivity (bench run, dnl at ss_cold, extracted array), against 0.002 LSB with 2 us steps.
+A code change while awake is not an operating mode, because the sequencer applies the code
+only at a wake, so the bench now holds each code for 1.5 us in a 14.5 us transient and reads
+leg B 1.4 us into each.
 
 DAC LSB below 0.1%
 ------------------

@@ -8,8 +8,8 @@ BITS = 6
 # static codes of the weights transient, each held for STEP from START on and read SETTLE in
 SEQUENCE = (0, 1, 2, 4, 8, 16, 32, 31, 63)
 START = 1e-6
-STEP = 0.2e-6
-SETTLE = 0.15e-6
+STEP = 1.5e-6
+SETTLE = 1.4e-6
 
 
 def dnl(codes, leg_b, leg_a):

@@ -24,8 +24,6 @@ xdac VDD VSS EN_H DG IFS_D T0 T1 T2 T3 T4 T5 T0_B T1_B T2_B T3_B T4_B T5_B LEG_B
 * wire loads, estimated from the floorplan
 * leg gate line runs across both legs and the reference
 cwire_lg LG VDD 0.3p
-* dac gate line spans the 99-unit array
-cwire_dg DG VDD 0.2p
 * leg outputs to the pads
 cwire_la LEG_A VSS 0.2p
 cwire_lb LEG_B VSS 0.2p

@@ -72,7 +72,7 @@ def test_missing_bit():
 
 
 def staircase(end, weights=BINARY):
-    time = np.linspace(0, end, 2801)
+    time = np.linspace(0, end, 14501)
     steps = np.floor((time - START) / STEP).astype(int)
     codes = np.array([SEQUENCE[step] if 0 <= step < len(SEQUENCE) else 0 for step in steps])
     current = build_codes(BOTTOM, weights)[codes]
@@ -80,7 +80,7 @@ def staircase(end, weights=BINARY):
 
 
 def test_sampling_reads_each_code():
-    samples = sample_codes(*staircase(2.8e-6))
+    samples = sample_codes(*staircase(14.5e-6))
     assert list(samples) == list(SEQUENCE)
     for code, (leg_b, leg_a) in samples.items():
         assert leg_b == pytest.approx(BOTTOM + UNIT * code, rel=1e-12)
@@ -89,4 +89,4 @@ def test_sampling_reads_each_code():
 
 def test_sampling_refuses_a_stopped_transient():
     with pytest.raises(MeasError, match="ends at"):
-        sample_codes(*staircase(2.5e-6))
+        sample_codes(*staircase(14e-6))

@@ -106,66 +106,68 @@ T {long and narrow unit,
 10 um2 for 2% sigma} -250 -20 0 0 0.2 0.2 {}
 T {32 units, twice the gm of 16
 for a faster gate line} -250 90 0 0 0.2 0.2 {}
-T {no cascode on the units: the steering switch
-runs saturated and holds the group node, and
-a cascode node per unit, charged from 0 V by
-25 nA at wake, held the dac back by 2 us} 60 120 0 0 0.2 0.2 {}
+T {no cascode on the units: a cascode node per
+unit, charged from 0 V by 25 nA at wake, held
+the dac back by 2 us, and the 20 um length
+alone keeps the output resistance} 60 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MD[1:32] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {bit 0, 1 unit} 240 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MU1 w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 320 280 0 0 {name=l5 lab=G0}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 360 0 0 {name=MSL0 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 360 0 1 {name=MSD0 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 360 0 0 {name=l6 lab=T0_B}
-C {lab_pin.sym} 460 360 0 1 {name=l7 lab=T0}
-C {lab_pin.sym} 220 360 0 1 {name=l8 lab=VDD}
-C {lab_pin.sym} 420 360 0 0 {name=l9 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 360 0 0 {name=MSL0 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 360 0 1 {name=MSD0 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 360 0 0 {name=l6 lab=T0}
+C {lab_pin.sym} 460 360 0 1 {name=l7 lab=T0_B}
+C {lab_pin.sym} 220 360 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 420 360 0 0 {name=l9 lab=VSS}
 T {bit 1, 2 units} 660 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MU[2:3] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 740 280 0 0 {name=l12 lab=G1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 360 0 0 {name=MSL1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 860 360 0 1 {name=MSD1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 360 0 0 {name=l13 lab=T1_B}
-C {lab_pin.sym} 880 360 0 1 {name=l14 lab=T1}
-C {lab_pin.sym} 640 360 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 840 360 0 0 {name=l16 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 360 0 0 {name=MSL1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 360 0 1 {name=MSD1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 360 0 0 {name=l13 lab=T1}
+C {lab_pin.sym} 880 360 0 1 {name=l14 lab=T1_B}
+C {lab_pin.sym} 640 360 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 840 360 0 0 {name=l16 lab=VSS}
 T {bit 2, 4 units} 1080 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 0 0 0 {name=MU[4:7] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1160 280 0 0 {name=l19 lab=G2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 360 0 0 {name=MSL2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 360 0 1 {name=MSD2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 360 0 0 {name=l20 lab=T2_B}
-C {lab_pin.sym} 1300 360 0 1 {name=l21 lab=T2}
-C {lab_pin.sym} 1060 360 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 1260 360 0 0 {name=l23 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 360 0 0 {name=MSL2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 360 0 1 {name=MSD2 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 360 0 0 {name=l20 lab=T2}
+C {lab_pin.sym} 1300 360 0 1 {name=l21 lab=T2_B}
+C {lab_pin.sym} 1060 360 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 1260 360 0 0 {name=l23 lab=VSS}
 T {bit 3, 8 units} 1500 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=MU[8:15] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 1580 280 0 0 {name=l26 lab=G3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1460 360 0 0 {name=MSL3 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 360 0 1 {name=MSD3 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1440 360 0 0 {name=l27 lab=T3_B}
-C {lab_pin.sym} 1720 360 0 1 {name=l28 lab=T3}
-C {lab_pin.sym} 1480 360 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 1680 360 0 0 {name=l30 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 360 0 0 {name=MSL3 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 360 0 1 {name=MSD3 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1440 360 0 0 {name=l27 lab=T3}
+C {lab_pin.sym} 1720 360 0 1 {name=l28 lab=T3_B}
+C {lab_pin.sym} 1480 360 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 1680 360 0 0 {name=l30 lab=VSS}
 T {bit 4, 16 units} 1920 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 0 0 0 {name=MU[16:31] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 2000 280 0 0 {name=l33 lab=G4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1880 360 0 0 {name=MSL4 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2120 360 0 1 {name=MSD4 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1860 360 0 0 {name=l34 lab=T4_B}
-C {lab_pin.sym} 2140 360 0 1 {name=l35 lab=T4}
-C {lab_pin.sym} 1900 360 0 1 {name=l36 lab=VDD}
-C {lab_pin.sym} 2100 360 0 0 {name=l37 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 360 0 0 {name=MSL4 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2120 360 0 1 {name=MSD4 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 360 0 0 {name=l34 lab=T4}
+C {lab_pin.sym} 2140 360 0 1 {name=l35 lab=T4_B}
+C {lab_pin.sym} 1900 360 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 2100 360 0 0 {name=l37 lab=VSS}
 T {bit 5, 32 units} 2340 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MU[32:63] w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 2420 280 0 0 {name=l40 lab=G5}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 360 0 0 {name=MSL5 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2540 360 0 1 {name=MSD5 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 360 0 0 {name=l41 lab=T5_B}
-C {lab_pin.sym} 2560 360 0 1 {name=l42 lab=T5}
-C {lab_pin.sym} 2320 360 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 2520 360 0 0 {name=l44 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 360 0 0 {name=MSL5 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2540 360 0 1 {name=MSD5 w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 360 0 0 {name=l41 lab=T5}
+C {lab_pin.sym} 2560 360 0 1 {name=l42 lab=T5_B}
+C {lab_pin.sym} 2320 360 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 2520 360 0 0 {name=l44 lab=VSS}
 T {steering switches} -60 340 0 0 0.3 0.3 {}
+T {nmos, so that a group node follows
+its output and needs no charge at wake} -60 380 0 0 0.2 0.2 {}
 T {sleep clamp} 2560 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2620 0 0 0 {name=MOFF1 w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2600 0 0 0 {name=l45 lab=EN}
