@@ -202,6 +202,16 @@ in the design and the bench or run that covers it. Rows whose bench is not built
      - R15 as built: the reference's length everywhere, a 4 by 8 um unit at 1 uA, widths scaled
        where a ratio is not whole.
      - supply (overhead), the wake bench's fast-start thresholds and dnl (reach) after R15.
+   * - R25
+     - A model fitted at codes 0, 32 and 63 and checked on the same points makes every record
+       linear by construction, so its DNL and INL read zero.
+     - serious
+     - The model bench fits the six bit weights against temperature from sweeps at codes 0, 1,
+       2, 4, 8, 16 and 32, and judges the model on points the fit did not use (codes 9 and 57,
+       and full strain). The records say that the model carries no mismatch and no layout
+       effect.
+     - ``model`` at every corner (``model.leg_error_pct``, ``model.span_error_max_pct``);
+       ``make records``; the fault ctat_rc_half_length.
    * - R27
      - At every corner the DAC current came on 2.3 to 2.6 us after the legs and then rose to
        1.65 times its final value (ss_cold). This one event set the settling (5.21 us), overshoot
@@ -210,10 +220,14 @@ in the design and the bench or run that covers it. Rows whose bench is not built
      - Each of the 95 DAC units had its own cascode, and each cascode source node sat at 0 V in
        sleep. At wake every unit had to charge its own node to about 2.3 V from its 25 nA, which
        takes about 3 us with the 30 fF that the simulator setting puts on every node, while the
-       gate line was pulled past its level to hurry them. The unit cascodes are removed: each
-       group's steering switch runs saturated and holds the group node, so six group nodes are
-       left to charge instead of 95 unit nodes. The DAC fast-start threshold is lowered from 0.74
-       to 0.5 of the low-range replica current, so that the boost lets go above the level.
+       gate line was pulled past its level to hurry them. The unit cascodes are removed, and the
+       steering switches are NMOS, so that each group node follows its output (LEG_B or DUMP)
+       and needs no charge at wake. With PMOS switches the group nodes sat 1.3 V above their
+       outputs, and the drawn array's LSB node (about 80 fF) took 4 us to charge from one unit.
+       The DAC fast-start threshold is lowered from 0.74 to 0.5 of the low-range replica current,
+       so that the boost lets go above the level. The delay from leg A to the DAC at half their
+       final values is still 0.9 to 1.6 us, set by the gate line's slew, but the DAC no longer
+       overshoots and leg B settles with leg A.
      - ``wake`` at every corner in both ranges, which prints ``dac_delay_us``, the delay from leg
        A to the DAC current at half of their final values; ``top`` at every corner; ``dnl`` for
        the LSB and reach without the cascodes; ``compliance``.

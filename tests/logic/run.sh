@@ -76,7 +76,25 @@ if [[ $status -ne 0 ]]; then
   echo "error: vvp exited with $status" >&2
   exit 1
 fi
-if ! grep -E "^$figure = [0-9]+$" "$work/$mode.log"; then
+count="$(sed -n -E "s/^$figure = ([0-9]+)$/\1/p" "$work/$mode.log")"
+if [[ -z "$count" ]]; then
   echo "error: no '$figure' line in the simulation log" >&2
   exit 1
 fi
+
+# the bench also runs the rtl around the verilog-a model in ngspice, and its failures add up
+if [[ "$mode" == bench ]]; then
+  if ! python3 "$root/bench/seq_model.py" > "$work/seq_model.log" 2>&1; then
+    tail -n 5 "$work/seq_model.log" >&2
+    echo "error: the sequencer bench around the model failed" >&2
+    exit 1
+  fi
+  grep -E "^wake " "$work/seq_model.log" || true
+  model_count="$(sed -n -E 's/^failures = ([0-9]+)$/\1/p' "$work/seq_model.log")"
+  if [[ -z "$model_count" ]]; then
+    echo "error: no 'failures' line from the sequencer bench around the model" >&2
+    exit 1
+  fi
+  count=$((count + model_count))
+fi
+echo "$figure = $count"

@@ -1,0 +1,438 @@
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from oribrix_meas import MeasError, model_fit, raw, settle, span  # noqa: E402
+
+RANGES = (0, 1)
+FIT_CODES = (0, 1, 2, 4, 8, 16, 32)
+FULL_STRAIN = 2.5e-4
+# agreement is judged where the fit has no point: other codes, and full strain
+CHECKS = ((9, 0.0), (57, FULL_STRAIN))
+FIT_SWEEPS = (("hot", "27 125 14", 8), ("cold", "27 -40 -16.75", 5))
+CHECK_SWEEPS = (("hot", "27 125 7", 15), ("cold", "27 -40 -8.375", 9))
+RECORD_SWEEP = ("-40 125 1", 166)
+CODES = 64
+WAKE_CODE, WAKE_RANGE = 57, 0
+ENABLE, WINDOW, EDGE = 1e-6, 20e-6, 5e-9
+GAUGE_R0 = 10e3
+
+CORE_VECTORS = {
+    "ptat": "@n.xdut.xptat.xmn2.nsg13_hv_nmos[ids]",
+    "ctat": "@n.xdut.xctat.xcore.xmppc.nsg13_hv_pmos[ids]",
+    "hot": "@n.xdut.xsum.xmhp.nsg13_hv_pmos[ids]",
+    "sum": "@n.xdut.xsum.xmndc.nsg13_hv_nmos[ids]",
+}
+SWEEP_VECTORS = {"leg_a": "i(vma)", "leg_b": "i(vmb)", "voltage_a": "v(leg_a)", "voltage_b": "v(leg_b)",
+                 "vbe": "v(xdut.vbe)"}
+LOGIC_VECTORS = ["v(xdut.en_h)", "v(xdut.range_h)"] + [f"v(xdut.t{bit})" for bit in range(6)]
+
+CORE = """{title}
+.include {header}
+.include {netlist}
+.include {root}/bench/gauge.spice
+.include {root}/bench/drive.spice
+.include {root}/spice/ctat_gen.spice
+.include {root}/spice/oribrix_core.spice
+.include {root}/bench/harness.spice
+.param range_x={range}
+
+{bits}
+ven en_s 0 {enable}
+vma LEG_A gauge_a 0
+vmb LEG_B gauge_b 0
+xgauge gauge_a gauge_b 0 gauge r0={r0:g} strain={strain:g}
+{nodesets}
+.control
+{control}
+.endc
+.end
+"""
+
+MODEL = """{title}
+.include {header}
+.include {root}/bench/gauge.spice
+.include {card}
+
+vdd VDD 0 {{vdd}}
+vddl VDDL 0 {{vddl}}
+ven EN 0 {enable}
+vlow RANGE_LOW 0 0
+vhigh RANGE_HIGH 0 {{vddl}}
+{bits}
+{instances}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def level(code, bit, vddl):
+    return vddl * ((code >> bit) & 1)
+
+
+def simulate(folder, name, text, times):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    times.append(f"{name} {time.monotonic() - started:.1f} s")
+    if result.returncode != 0 or "simulation(s) aborted" in output or "Timestep too small" in output:
+        raise MeasError(f"ngspice stopped in {deck.name}, see {name}.log")
+    if "source stepping failed" in output:
+        raise MeasError(f"ngspice found no operating point in {deck.name}, see {name}.log")
+    if re.search(r"^Error", output, re.MULTILINE):
+        raise MeasError(f"ngspice reported an error in {deck.name}, see {name}.log")
+
+
+def plot_of(path, scale, points=None):
+    plots = [plot for plot in raw.read(path) if plot.scale in (scale, f"v({scale})")]
+    if len(plots) != 1:
+        raise MeasError(f"{path.name}: {len(plots)} plots with scale {scale}, exactly one is needed")
+    plot = plots[0]
+    if points is not None and len(plot.vectors[plot.scale]) != points:
+        raise MeasError(f"{path.name}: {len(plot.vectors[plot.scale])} points of {points}, the sweep stopped early")
+    return plot
+
+
+def values(plot, name, path):
+    try:
+        return np.real(raw.vector(plot, name))
+    except MeasError as exc:
+        raise MeasError(f"{path.name}: {exc}") from None
+
+
+# operating points from code 0
+# a cold operating point takes seconds of gmin stepping, so each code starts from the code 0
+# solution at 27 C, with the driver and level shifter of every set bit copied from the enable's
+
+def read_operating_point(path):
+    if not path.exists():
+        raise MeasError(f"{path.name} was not written")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\.ic\s+v\((\S+)\)\s*=\s*(\S+)", line)
+        if match:
+            nodes[match.group(1)] = float(match.group(2))
+    if not nodes:
+        raise MeasError(f"{path.name} holds no node voltage")
+    return nodes
+
+
+def enable_twin(name, code):
+    patterns = ((r"^xdut\.xls_t(\d)(\..+)$", "xdut.xls_en{}"), (r"^xdut\.t(\d)$", "xdut.en_h"),
+                (r"^xdut\.t(\d)_b$", "xdut.en_hb"), (r"^xdt(\d)(\..+)$", "xden{}"),
+                (r"^t(\d)_s$", "en_s"), (r"^t(\d)$", "en"))
+    for pattern, twin in patterns:
+        match = re.match(pattern, name)
+        if match and (code >> int(match.group(1))) & 1:
+            return twin.format(*match.groups()[1:])
+    return name
+
+
+def nodesets(nodes, code):
+    if nodes is None:
+        return ""
+    lines = [f".nodeset v({name})={nodes.get(enable_twin(name, code), value):.9g}" for name, value in nodes.items()]
+    return "\n".join(lines) + "\n"
+
+
+# transistors
+
+def core_deck(context, name, value_range, code, strain, control, nodes=None, enable=None):
+    bits = "\n".join(f"vt{bit} t{bit}_s 0 {level(code, bit, context['vddl']):g}" for bit in range(6))
+    return CORE.format(title=f"model fit, {name}", header=context["header"], netlist=context["netlist"],
+                       root=ROOT, range=value_range, bits=bits, enable=enable or f"{context['vddl']:g}",
+                       r0=GAUGE_R0, strain=strain, nodesets=nodesets(nodes, code), control=control)
+
+
+def sweep_control(name, sweeps, conductance):
+    vectors = list(SWEEP_VECTORS.values()) + LOGIC_VECTORS + list(CORE_VECTORS.values())
+    lines = ["option temp=27", "save " + " ".join(vectors)]
+    for half, command, _ in sweeps:
+        lines += [f"dc temp {command}", f"write {name}_{half}.raw"]
+    if conductance:
+        lines += ["dc vma -0.2 0.2 0.1", f"write {name}_gout_a.raw",
+                  "dc vmb -0.2 0.2 0.1", f"write {name}_gout_b.raw"]
+    return "\n".join(lines)
+
+
+def check_logic(plot, path, value_range, code, vdd):
+    expected = {"v(xdut.en_h)": 1, "v(xdut.range_h)": value_range}
+    expected.update({f"v(xdut.t{bit})": (code >> bit) & 1 for bit in range(6)})
+    for name, high in expected.items():
+        node = values(plot, name, path)
+        if np.any(node < 0.9 * vdd) if high else np.any(node > 0.1 * vdd):
+            raise MeasError(f"{path.name}: {name} is not at its {'high' if high else 'low'} level, "
+                            "a level shifter latched the wrong state")
+
+
+def read_sweeps(folder, name, sweeps, value_range, code, vdd):
+    parts = []
+    for half, _, points in sweeps:
+        path = folder / f"{name}_{half}.raw"
+        plot = plot_of(path, span.SWEEP, points)
+        check_logic(plot, path, value_range, code, vdd)
+        part = {"temperature": values(plot, span.SWEEP, path)}
+        part.update({key: values(plot, vector, path) for key, vector in SWEEP_VECTORS.items()})
+        part.update({key: values(plot, f"i({vector})", path) for key, vector in CORE_VECTORS.items()})
+        parts.append(part)
+
+    # the hot half from 27 C up and the cold half from 27 C down, with 27 C once
+    hot, cold = parts
+    return {key: np.concatenate((hot[key], cold[key][1:])) for key in hot}
+
+
+def conductance(folder, name):
+    slopes = []
+    for leg, meter, node in (("a", "i(vma)", "v(leg_a)"), ("b", "i(vmb)", "v(leg_b)")):
+        path = folder / f"{name}_gout_{leg}.raw"
+        plot = plot_of(path, "v-sweep", 5)
+        slopes.append(model_fit.fit_conductance(values(plot, node, path), values(plot, meter, path)))
+    return float(np.mean(slopes))
+
+
+def transistors(context, folder, times):
+    fits, checks, core = {}, {}, None
+    for value_range in RANGES:
+        base = f"base_r{value_range}"
+        simulate(folder, base, core_deck(context, base, value_range, 0, 0.0,
+                                         f"option temp=27\nop\nwrnodev {base}.ic"), times)
+        nodes = read_operating_point(folder / f"{base}.ic")
+
+        sweeps, gout = [], None
+        for code in FIT_CODES:
+            name = f"fit_r{value_range}_c{code}"
+            control = sweep_control(name, FIT_SWEEPS, code == 0)
+            simulate(folder, name, core_deck(context, name, value_range, code, 0.0, control, nodes), times)
+            data = read_sweeps(folder, name, FIT_SWEEPS, value_range, code, context["vdd"])
+            data.update(code=code, range=value_range, strain=0.0)
+            sweeps.append(data)
+            if code == 0:
+                gout = conductance(folder, name)
+                if value_range == 0:
+                    core = data
+        fits[value_range] = (sweeps, gout)
+
+        checks[value_range] = []
+        for code, strain in CHECKS:
+            name = f"check_r{value_range}_c{code}"
+            control = sweep_control(name, CHECK_SWEEPS, False)
+            simulate(folder, name, core_deck(context, name, value_range, code, strain, control, nodes), times)
+            data = read_sweeps(folder, name, CHECK_SWEEPS, value_range, code, context["vdd"])
+            data.update(code=code, range=value_range, strain=strain)
+            checks[value_range].append(data)
+    return core, fits, checks
+
+
+def pulse(context):
+    return f"pulse(0 {context['vddl']:g} {ENABLE * 1e6:g}u {EDGE * 1e9:g}n {EDGE * 1e9:g}n 1 2)"
+
+
+def read_wake(path, leg_a, leg_b):
+    plot = plot_of(path, "time")
+    time_points = values(plot, "time", path)
+    if time_points[-1] < (ENABLE + WINDOW) * (1 - 1e-9):
+        raise MeasError(f"{path.name}: the transient ends at {time_points[-1]:g} s")
+    return time_points, values(plot, leg_a, path), values(plot, leg_b, path)
+
+
+def transistor_wake(context, folder, times):
+    control = f"save i(vma) i(vmb)\ntran 10n {(ENABLE + WINDOW) * 1e6:g}u\nwrite wake.raw i(vma) i(vmb)"
+    simulate(folder, "wake", core_deck(context, "wake", WAKE_RANGE, WAKE_CODE, 0.0, control,
+                                       enable=pulse(context)), times)
+    return read_wake(folder / "wake.raw", "i(vma)", "i(vmb)")
+
+
+# the model, four instances: both ranges at zero and full strain
+
+def instance_key(value_range, strain):
+    return f"r{value_range}_{'full' if strain else 'zero'}"
+
+
+def model_deck(context, card, title, control, code=0, enable=None):
+    lines = []
+    for value_range in RANGES:
+        for strain in (0.0, FULL_STRAIN):
+            key = instance_key(value_range, strain)
+            pin = "RANGE_HIGH" if value_range else "RANGE_LOW"
+            lines += [f"n{key} VDD VDDL 0 EN {pin} T0 T1 T2 T3 T4 T5 la_{key} lb_{key} oribrix_model",
+                      f"vma_{key} la_{key} ga_{key} 0", f"vmb_{key} lb_{key} gb_{key} 0",
+                      f"xg_{key} ga_{key} gb_{key} 0 gauge r0={GAUGE_R0:g} strain={strain:g}"]
+    bits = "\n".join(f"vt{bit} T{bit} 0 {level(code, bit, context['vddl']):g}" for bit in range(6))
+    return MODEL.format(title=title, header=context["header"], root=ROOT, card=card,
+                        enable=enable or f"{context['vddl']:g}", bits=bits, instances="\n".join(lines),
+                        control=control)
+
+
+def model_vectors():
+    return [f"{kind}({prefix}_{instance_key(value_range, strain)})"
+            for value_range in RANGES for strain in (0.0, FULL_STRAIN)
+            for kind, prefix in (("i", "vma"), ("i", "vmb"), ("v", "la"), ("v", "lb"))]
+
+
+def alter_code(code, vddl):
+    return [f"alter vt{bit} dc={level(code, bit, vddl):g}" for bit in range(6)]
+
+
+def model_compare(context, folder, card, times):
+    lines = ["option temp=27", "save " + " ".join(model_vectors())]
+    runs = [(code, FIT_SWEEPS) for code in FIT_CODES] + [(code, CHECK_SWEEPS) for code, _ in CHECKS]
+    for code, sweeps in runs:
+        lines += alter_code(code, context["vddl"])
+        lines += [line for half, command, _ in sweeps
+                  for line in (f"dc temp {command}", f"write model_c{code}_{half}.raw")]
+    simulate(folder, "model_compare", model_deck(context, card, "oribrix model at the transistors' points",
+                                                 "\n".join(lines)), times)
+
+    results = {}
+    for code, sweeps in runs:
+        parts = []
+        for half, _, points in sweeps:
+            path = folder / f"model_c{code}_{half}.raw"
+            plot = plot_of(path, span.SWEEP, points)
+            parts.append({name: values(plot, name, path) for name in [span.SWEEP] + model_vectors()})
+        hot, cold = parts
+        results[code] = {key: np.concatenate((hot[key], cold[key][1:])) for key in hot}
+    return results
+
+
+def model_record(context, folder, card, times):
+    command, points = RECORD_SWEEP
+    lines = ["set appendwrite", "save " + " ".join(model_vectors())]
+    for code in range(CODES):
+        lines += alter_code(code, context["vddl"]) + [f"dc temp {command}", "write record.raw"]
+    (folder / "record.raw").unlink(missing_ok=True)
+    simulate(folder, "model_record", model_deck(context, card, "oribrix model, full record", "\n".join(lines)),
+             times)
+
+    path = folder / "record.raw"
+    plots = [plot for plot in raw.read(path) if plot.scale == span.SWEEP]
+    if len(plots) != CODES:
+        raise MeasError(f"{path.name}: {len(plots)} temperature sweeps, one for each of the {CODES} codes is needed")
+    worst = 0.0
+    for code, plot in enumerate(plots):
+        if len(plot.vectors[span.SWEEP]) != points:
+            raise MeasError(f"{path.name}: code {code} has {len(plot.vectors[span.SWEEP])} points of {points}")
+        temperature = values(plot, span.SWEEP, path)
+        for value_range in RANGES:
+            zero, full = (values(plot, f"v(lb_{key})", path) - values(plot, f"v(la_{key})", path)
+                          for key in (instance_key(value_range, 0.0), instance_key(value_range, FULL_STRAIN)))
+            worst = max(worst, span.span_error(temperature, zero, full)["span_error_max_pct"])
+    return worst
+
+
+def model_wake(context, folder, card, times):
+    control = f"tran 10n {(ENABLE + WINDOW) * 1e6:g}u\nwrite model_wake.raw " + " ".join(model_vectors())
+    simulate(folder, "model_wake", model_deck(context, card, "oribrix model wake", control, WAKE_CODE,
+                                              pulse(context)), times)
+    key = instance_key(WAKE_RANGE, 0.0)
+    return read_wake(folder / "model_wake.raw", f"i(vma_{key})", f"i(vmb_{key})")
+
+
+# comparison
+
+def agreement(model, sweeps):
+    pairs = []
+    for sweep in sweeps:
+        key = instance_key(sweep["range"], sweep["strain"])
+        result = model[sweep["code"]]
+        if not np.allclose(result[span.SWEEP], sweep["temperature"], rtol=0, atol=1e-6):
+            raise MeasError(f"code {sweep['code']}: the model and transistor temperatures differ")
+        pairs += [(result[f"i(vma_{key})"], sweep["leg_a"]), (result[f"i(vmb_{key})"], sweep["leg_b"])]
+    return model_fit.leg_error_pct(pairs)
+
+
+def twin(model, params, sweeps):
+    # the compiled model and the fit's own equations must agree, or the card fits other equations
+    for sweep in sweeps:
+        key = instance_key(sweep["range"], sweep["strain"])
+        result = model[sweep["code"]]
+        twin_a, twin_b = model_fit.leg_currents(params, result[span.SWEEP], sweep["range"], sweep["code"],
+                                                result[f"v(la_{key})"], result[f"v(lb_{key})"])
+        difference = max(model_fit.worst_error_pct(twin_a, result[f"i(vma_{key})"]),
+                         model_fit.worst_error_pct(twin_b, result[f"i(vmb_{key})"]))
+        if difference > 1e-3:
+            raise MeasError(f"range {sweep['range']}, code {sweep['code']}: the compiled model and the fit's "
+                            f"equations differ by {difference:.3g}%")
+
+
+def settle_legs(time_points, leg_a, leg_b):
+    enable = ENABLE + EDGE / 2
+    end = ENABLE + WINDOW
+    return max(settle.settle_time(time_points, leg, enable, end) for leg in (leg_a, leg_b))
+
+
+def fit(core, fits, wake, temperature):
+    params = model_fit.fit_static(core, fits)
+
+    # the dac's own wake is leg B less its share that follows leg A
+    time_points, leg_a, leg_b = wake
+    name = model_fit.range_name(WAKE_RANGE)
+    ratio = params[f"ratio_{name}"] * (1 + params[f"ratio_tc1_{name}"] * (temperature - model_fit.TNOM_C))
+    enable, end = ENABLE + EDGE / 2, ENABLE + WINDOW
+    leg = model_fit.fit_wake(time_points, leg_a, enable, end)
+    dac = model_fit.fit_wake(time_points, leg_b - ratio * leg_a, enable, end)
+    params.update(model_fit.wake_params("leg", leg))
+    params.update(model_fit.wake_params("dac", dac))
+    return params, leg["rms"], dac["rms"]
+
+
+def main():
+    started = time.monotonic()
+    try:
+        context = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                   "vdd": float(os.environ["SIGNOFF_VDD"]), "vddl": float(os.environ["SIGNOFF_VDDL"])}
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except (KeyError, ValueError) as exc:
+        print(f"model: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VDDL, SIGNOFF_TEMP and SIGNOFF_DIR "
+              f"must be set ({exc})", file=sys.stderr)
+        return 1
+
+    times = []
+    try:
+        core, fits, checks = transistors(context, folder, times)
+        wake = transistor_wake(context, folder, times)
+        params, leg_rms, dac_rms = fit(core, fits, wake, temperature)
+        card = folder / "oribrix_fit.mod"
+        card.write_text(model_fit.model_card(params))
+
+        model = model_compare(context, folder, card, times)
+        fitted = [sweep for value_range in RANGES for sweep in fits[value_range][0]]
+        unused = [sweep for value_range in RANGES for sweep in checks[value_range]]
+        twin(model, params, fitted + unused)
+        figures = {
+            "leg_error_pct": agreement(model, unused),
+            "fit_error_pct": agreement(model, fitted),
+            "span_error_max_pct": model_record(context, folder, card, times),
+            "settle_transistors_us": 1e6 * settle_legs(*wake),
+            "settle_model_us": 1e6 * settle_legs(*model_wake(context, folder, card, times)),
+            "wake_rms_leg_pct": 100 * leg_rms,
+            "wake_rms_dac_pct": 100 * dac_rms,
+        }
+    except MeasError as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        return 1
+    finally:
+        (folder / "times.txt").write_text("\n".join(times) + "\n")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"run_time_s = {time.monotonic() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

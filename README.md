@@ -55,6 +55,16 @@ Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size b
 
 The SPICE levels above them are spice/ctat_gen.spice, spice/oribrix_core.spice and spice/oribrix.spice. rtl/wake_seq.sv is synthesised by Yosys to sg13g2_stdcell and written as SPICE, so the whole-circuit bench runs it at transistor level.
 
+## Behavioural model
+
+model/oribrix.va is a Verilog-A view of the whole source for OpenVAF, with the ports of oribrix_core. It writes both leg currents from the design's equations: the PTAT term from delta-VBE over R_P, the CTAT term from VBE over R_C, the hot-end term above its knee, the leg ratio, the DAC as six bit weights, an output conductance, and the wake as a dead time followed by four real poles in ddt. Enable, range and code act through smooth functions, and range and code are held while awake by a smooth track-and-hold, so the model has no events. Its defaults are the fit at the typical corner. The build compiles it to build/model/oribrix.osdi, which the configuration loads for every simulation. The model carries no mismatch and no layout effect.
+
+The model bench (bench/model.py) fits the parameters at each corner from temperature sweeps of the core at codes 0, 1, 2, 4, 8, 16 and 32 in both ranges and from a wake transient, then judges the model against the transistors at codes 9 and 57 and at full strain, which the fit did not use. `make records` runs the records too long for CI from the model (every code at every 1 C step, span over the gauge's resistance range, trimmed imbalance over its mismatch range) into build/records/. The sequencer's bench in the logic row also runs the RTL through ngspice's d_cosim around the model (bench/seq_model.sp).
+
+## Sequencer layout
+
+flow/wake_seq.sh runs the kit's stock OpenROAD flow (ORFS under FLOW_HOME, platform ihp-sg13g2) on rtl/wake_seq.sv with the settings in flow/config.mk and the constraints in flow/wake_seq.sdc: a 1 MHz clock, both the slow and the fast Liberty corner and a 5% derate. flow/report.py reads the routed violations and the worst setup and hold slack at each corner from the flow's own reports. The kit's DRC deck also flags its chip-level density and coverage rules (14 items on this 141 by 147 um block), which only the chip's fill can meet. They are left out of the violation count, and the report says how many were left out. The seven input latches of range and trim are not timed, because their enable comes from WAKE and RST_N rather than the clock.
+
 ## Results
 
 Every figure below is from the drawn xschem schematics (no layout is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of revision 54e6123, whole, on 8 cores in the work tree (about 19 minutes), whose table is build/signoff/oribrix/spec/table.md. It ran with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). Every simulation in it ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending. "Bench runs of 1b" are `signoff sim signoff/oribrix.toml BENCH --corner C` of the revision that removed the DAC unit cascodes, with the same options; they replace the signoff run's figures in the rows that name them.
