@@ -5,7 +5,7 @@ XSCHEM := xschem -q -x --rcfile $(KIT_XSCHEM)/xschemrc --tcl 'set undo_type memo
 CELLS := ptat_core ctat_core ctat_ota sum_mirror output_legs trim_dac level_shifter
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all requirements netlists layout model flow records top check test signoff pictures clean
+.PHONY: all requirements netlists layout model flow records plots top check test signoff pictures clean
 .DELETE_ON_ERROR:
 
 all: netlists wake_seq_synth model top
@@ -40,6 +40,11 @@ build/model/oribrix.osdi: model/oribrix.va
 # the records too long for ci, from the model
 records: requirements model
 	python3 bench/records.py
+
+# the datasheet's curves, from the folders of a whole signoff run
+RUN ?= build/signoff
+plots: requirements
+	python3 doc/plots.py $(RUN)
 
 # the sequencer through the kit's stock openroad flow
 flow:

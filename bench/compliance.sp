@@ -14,6 +14,7 @@ vmb LEG_B sweep 0
 .control
 save i(vma) i(vmb)
 dc vleg 0 1.4 0.05
+write compliance.raw i(vma) i(vmb)
 let ia = i(vma)
 let ib = i(vmb)
 let shift_a = (vecmax(ia) - vecmin(ia)) / mean(ia) * 100

@@ -202,4 +202,16 @@ Sequencer leakage at ff_hot
 The sleep bench at ff_hot (125 C, VDDL at 1.32 V) drew 1.92 uA, against the 1 uA row. Of
 this, 1.89 uA came from VDDL into the 45 cells of the sequencer and the level shifters'
 input inverters. The analog side drew 24 nA from VDD. The plan's budget of 0.2 uA for the
-sequencer does not hold for sg13g2_stdcell at this corner. No fix is in the design yet.
+sequencer does not hold for sg13g2_stdcell at this corner.
+
+The sequencer keeps no state that a wake needs, so its supply was switched off in sleep in a
+first attempt. An lv PMOS header of 10/0.5 um (12 nA off at ff and 125 C, against 110 nA at
+0.13 um) fed the sequencer and the level shifters' VDDL from a switched rail, an NMOS clamp
+held that rail at 0 V in sleep, an always-on AND gate held READY low, and the sequencer's
+wake input came from a slow-rise, fast-fall delay on the switched rail, so that its flip-flops
+stayed cleared while their supply came up. The sleep bench at ff_hot drew 0.066 uA with it
+(bench runs of the sleep deck). The same circuit stopped the sleep bench at tt and ss_cold and
+the top bench at tt and ss_cold with a time step too small 0.2 to 0.4 us after the switched
+domain woke, in the bench's clock driver or in Q3, and a faster rise of the header had stopped
+the sleep bench at ff_hot in the same way. A row is never taken from a stopped run, so the
+header is not in the design, and the row stays open with 1.91 uA at ff_hot.

@@ -177,6 +177,26 @@ in the design and the bench or run that covers it. Rows whose bench is not built
        code search from the bit weights of a 2.8 us static-code run, and starts each
        temperature sweep at 27 C. The sleep bench now runs to its end at every corner.
      - trim at every corner and sample, sleep at every corner.
+   * - R17
+     - Power-down at ff_hot was 1.92 uA against 1 uA, 1.89 uA of it the sequencer's leakage from
+       VDDL.
+     - serious
+     - Open. See R29 for the attempt so far.
+     - sleep at every corner, both supplies counted.
+   * - R21
+     - By the kit's 125 C leakages, dropping the input latches or the applied flip-flops leaves
+       1.3 to 1.5 uA; only range and trim held on the VDD side, or the sequencer switched off,
+       reaches below 1 uA.
+     - serious
+     - Open, with R17 and R29.
+     - sleep at every corner; logic and reset benches.
+   * - R23
+     - VDD at 3.6 V with VDDL at 1.08 V, and VDD at 3.0 V with VDDL at 1.32 V, put VDDL-driven
+       pull-downs against VDD-driven loads in the level shifters and their VDDL detector.
+     - serious
+     - No change was needed: at both crossings the start-up bench gave a current ratio of 1.00
+       and the wake bench settled in 4.06 us and 4.36 us.
+     - startup and wake at both supply crossings (doc/crossings.rst).
    * - R20
      - With its deck run to the end, startup at ss_cold left the PTAT core at zero current after
        a slow VDD ramp under VDDL with EN high, and after a VDDL cycle (current ratio 0.0001):
@@ -235,16 +255,20 @@ in the design and the bench or run that covers it. Rows whose bench is not built
      - Span error under mismatch on seeds other than CI's reached 2.28% at tt, and at ss_cold the
        mean plus three sigma of the hot end comes to about 2.7% with the spread seen at tt.
      - serious
-     - Open. Taken with the power-down and corners part: the span bench under mismatch at
-       ss_cold and ff_hot, outside CI with the crossings, with mean and three sigma.
-     - Not run yet.
+     - Open. The crossings drew two samples at each crossing (doc/crossings.rst), and one of
+       them reached 2.71% at ss, 3.6 V, -40 C. The run at ss_cold and ff_hot with mean and
+       three sigma, and the fix, are not done yet.
+     - span under mismatch at the crossings (doc/crossings.rst); the mean and three sigma run is
+       listed in signoff/pending.
    * - R29
      - The sequencer needs no state in sleep, yet all its cells leak from VDDL (1.89 uA at
        ff_hot). Switching its supply off in sleep is a route not weighed before.
      - serious
-     - Open. Taken with the power-down and corners part, weighed with the routes of R17 and R21
-       by measured cell and header leakage.
-     - Not run yet.
+     - Open. A switched supply (header, clamp, always-on READY gate, delayed wake) drew
+       0.066 uA at ff_hot, but the sleep and top benches stopped with a time step too small at
+       tt and ss_cold just after the switched domain woke, so it is not in the design. The
+       routes of R17 and R21 are not weighed yet.
+     - sleep at every corner; top at every corner (the attempt's runs are in the design notes).
    * - R30
      - doc/ptat_core.png showed the PTAT core before the whole-unit mirrors and the current-mode
        start-up.
