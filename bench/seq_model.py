@@ -63,7 +63,9 @@ def check(data):
         end = stop - FINAL_BEFORE_SLEEP
         ready = readies[(readies > start) & (readies < end)]
         if ready.size == 0:
-            raise MeasError(f"ready never rises in wake {number}")
+            failures += 1
+            lines.append(f"wake {number}: range {value_range}, code {code}, ready never rises, FAIL")
+            continue
 
         # ready only once both legs stay within 0.1% of their final value
         settled = max(settle.settle_time(time, data[leg], start, end) for leg in ("i(vma)", "i(vmb)"))

@@ -3,6 +3,9 @@ ptat start-up over supply sequences and enable toggles
 .include $ROOT/spice/ctat_gen.spice
 .include $ROOT/spice/oribrix_core.spice
 .param forced=1 code_x=32
+* gear integration: on trapezoidal steps the vddl cycle at ff_hot stopped with a time step too
+* small in Q1 at 143 us, once the drawn dac array joined the core
+.option method=gear
 
 * vdd first and fast, then vddl and enable; an enable toggle; vddl first with a slow vdd ramp;
 * a vddl cycle under vdd; vddl first with a fast vdd ramp; vdd first and slow, vddl after it

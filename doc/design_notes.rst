@@ -215,3 +215,13 @@ the top bench at tt and ss_cold with a time step too small 0.2 to 0.4 us after t
 domain woke, in the bench's clock driver or in Q3, and a faster rise of the header had stopped
 the sleep bench at ff_hot in the same way. A row is never taken from a stopped run, so the
 header is not in the design, and the row stays open with 1.91 uA at ff_hot.
+
+Start-up bench on gear integration
+----------------------------------
+
+With the drawn DAC array in the core, the start-up bench at ff_hot stopped at 143 us, during
+the VDDL cycle, with a time step too small in Q1 (CI run of 4ae1df3). The same deck ran to its
+end on gear integration with a current ratio of 1.00, and so did tt and ss_cold (bench runs).
+The start-up deck alone therefore sets method=gear. Every other bench keeps the trapezoidal
+method with the options of signoff/oribrix.toml.
+

@@ -231,7 +231,7 @@ in the design and the bench or run that covers it. Rows whose bench is not built
        and full strain). The records say that the model carries no mismatch and no layout
        effect.
      - ``model`` at every corner (``model.leg_error_pct``, ``model.span_error_max_pct``);
-       ``make records``; the fault ctat_rc_half_length.
+       ``make records``; the fault hot_copy_full_width.
    * - R27
      - At every corner the DAC current came on 2.3 to 2.6 us after the legs and then rose to
        1.65 times its final value (ss_cold). This one event set the settling (5.21 us), overshoot

@@ -65,6 +65,13 @@ def leg_current(run, out, corners):
     save(fig, out / "leg_current.png")
 
 
+def span_curve(folder):
+    temperature, zero = span.bridge_output(needed(folder, "zero.raw"), "v(leg_a)", "v(leg_b)")
+    _, full = span.bridge_output(needed(folder, "full.raw"), "v(leg_a)", "v(leg_b)")
+    reference = np.interp(27, temperature, full - zero)
+    return temperature, 100 * ((full - zero) / reference - 1)
+
+
 # span error against temperature, nominal at each corner and the mismatch samples at tt
 def span_error(run, out, corners):
     fig, axes = figure()
@@ -72,17 +79,11 @@ def span_error(run, out, corners):
     if not folders:
         raise MeasError("no span mismatch samples at tt")
     for index, folder in enumerate(folders):
-        temperature, zero = span.bridge_output(needed(folder, "zero.raw"), "v(leg_a)", "v(leg_b)")
-        _, full = span.bridge_output(needed(folder, "full.raw"), "v(leg_a)", "v(leg_b)")
-        reference = np.interp(27, temperature, full - zero)
-        axes.plot(temperature, 100 * ((full - zero) / reference - 1), color="0.7", linewidth=0.8,
+        axes.plot(*span_curve(folder), color="0.7", linewidth=0.8,
                   label="tt, mismatch samples" if index == 0 else None)
     for corner in corners:
         folder = run / "oribrix" / "spec" / "span" / f"{corner}_r0_{GAUGE_R0}_range_0"
-        temperature, zero = span.bridge_output(needed(folder, "zero.raw"), "v(leg_a)", "v(leg_b)")
-        _, full = span.bridge_output(needed(folder, "full.raw"), "v(leg_a)", "v(leg_b)")
-        reference = np.interp(27, temperature, full - zero)
-        axes.plot(temperature, 100 * ((full - zero) / reference - 1), color=COLOURS[corner], label=corner)
+        axes.plot(*span_curve(folder), color=COLOURS[corner], label=corner)
     axes.axhline(2.5, color="k", linewidth=0.8, linestyle=":")
     axes.axhline(-2.5, color="k", linewidth=0.8, linestyle=":")
     axes.set_xlabel("temperature (C)")

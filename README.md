@@ -67,7 +67,7 @@ flow/wake_seq.sh runs the kit's stock OpenROAD flow (ORFS under FLOW_HOME, platf
 
 ## Results
 
-Every figure below is from the drawn xschem schematics (no layout is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of revision 54e6123, whole, on 8 cores in the work tree (about 19 minutes), whose table is build/signoff/oribrix/spec/table.md. It ran with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). Every simulation in it ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending. "Bench runs of 1b" are `signoff sim signoff/oribrix.toml BENCH --corner C` of the revision that removed the DAC unit cascodes, with the same options; they replace the signoff run's figures in the rows that name them.
+Every figure below is from the drawn xschem schematics (no layout is drawn yet) and before trim unless a row says otherwise. "Signoff run" is `signoff run signoff/oribrix.toml` of revision 54e6123, whole, on 8 cores in the work tree (about 19 minutes), whose table is build/signoff/oribrix/spec/table.md. It ran with the options `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). The start-up bench alone runs on gear integration, because the trapezoidal method stopped it at ff_hot. Every simulation in it ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending. "Bench runs of 1b" are `signoff sim signoff/oribrix.toml BENCH --corner C` of the revision that removed the DAC unit cascodes, with the same options; they replace the signoff run's figures in the rows that name them.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
