@@ -1,0 +1,110 @@
+# Oribrix datasheet
+
+Oribrix is a temperature-compensating excitation current source for a two-element piezoresistive MEMS strain gauge in a Wheatstone bridge, built on IHP SG13G2 with sg13_hv devices. Its two matched current legs are the fixed arms of the bridge. Each leg current is a weighted sum of a PTAT current, a CTAT current and a hot-end correction, so that the leg current rises with temperature by as much as the gauge's span falls, and the bridge span holds over -40 to 125 C without trim. A 6-bit trim DAC on leg B cancels the gauge's resistor mismatch in 0.1% steps. The source is duty-cycled by a wake sequencer in the 1.2 V domain, which enables it, waits a fixed settle time and asserts READY.
+
+## Features
+
+- Two current legs of 25 uA or 100 uA, selected by RANGE_IN
+- Bridge span error within 0.7% over -40 to 125 C before trim, at every corner
+- Trim of leg B from -2.6% to +3.0% of leg A in steps of 0.1%
+- Legs within 0.1% of final within 4.2 us of enable, READY five clocks after enable
+- 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic supply
+- Verilog-A model for OpenVAF, for a user's top level
+
+## Block diagram and pins
+
+The PTAT core (a delta-VBE cell on npn13G2 over rppd) and the CTAT generator (VBE over rppd, closed by a folded-cascode OTA) feed a cascoded NMOS summing diode, which also takes the rectified hot-end current I_HOT. The sum sets the reference of the two cascoded, source-degenerated PMOS legs and the reference of the trim DAC. The DAC's 63 long PMOS units are steered by NMOS switches into leg B or to ground. Eight level shifters bring EN, RANGE and TRIM[5:0] from the 1.2 V logic to the 3.3 V domain. README.md has the block diagram.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VDD, VDDL, VSS | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground |
+| CLK | input | VDDL | sequencer clock, 1 MHz |
+| RST_N | input | VDDL | asynchronous reset, active low |
+| WAKE | input | VDDL | request, held high for a measurement |
+| RANGE_IN | input | VDDL | 0 for 25 uA, 1 for 100 uA a leg |
+| TRIM_IN[5:0] | input | VDDL | trim code, 32 is zero trim |
+| READY | output | VDDL | high once the legs have settled |
+| LEG_A, LEG_B | output | VDD | currents into the gauge, 0 to 1.4 V |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Leg voltage (LEG_A, LEG_B) | 0 | | 1.4 | V |
+| Gauge resistance | 8.5 | 10 | 11.5 | kOhm |
+| Gauge mismatch covered by trim | -2.4 | | 2.4 | % |
+| CLK frequency | | 1 | | MHz |
+
+## Electrical characteristics
+
+Every figure is from the CI run of revision 2bd7d39 (`.ci/run` on a clean clone), before trim unless the row says otherwise. "Transistors" means the drawn xschem schematics of every leaf with the trim DAC extracted from its drawn layout. Minimum and maximum are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives) and over the mismatch samples where the row has them. The typical column is tt without mismatch.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Leg current, low range | 27 C, code 32, 8.5 kOhm | 22.8 | 25.1 | 27.9 | uA | transistors, span bench |
+| Leg current, high range | 27 C, code 32, 8.5 kOhm | 91.3 | 100.3 | 111.4 | uA | transistors, span bench |
+| Leg error against nominal at READY | tt, code 32, both ranges | | 0.39 | | % | transistors, top bench |
+| Bridge span error, -40 to 125 C | before trim, both ranges, 8.5 and 11.5 kOhm | | 0.58 | 0.66 | % | transistors, span bench |
+| Bridge span error under mismatch | tt, 40 samples, before trim | 0.38 | | 2.20 | % | transistors, span bench |
+| Trim step (LSB) | against leg A, under mismatch | 0.100 | | 0.105 | % | extracted array, dnl bench |
+| Trim reach, code 0 | against leg A | -3.40 | | -2.62 | % | extracted array, dnl bench |
+| Trim reach, code 63 | against leg A | 3.02 | | 3.91 | % | extracted array, dnl bench |
+| DNL | under mismatch, both ranges | | | 0.29 | LSB | extracted array, dnl bench |
+| Smallest code step | under mismatch | 0.71 | | | LSB | extracted array, dnl bench |
+| Imbalance left by the code search | 27 C, gauge mismatch +/-2.4% | | | 0.055 | % | transistors, after trim |
+| Imbalance drift, -40 to 125 C | trimmed at 27 C, under mismatch | | | 0.086 | % | transistors, after trim |
+| Settling to 0.1% after enable | codes 32 and 57, and 50 C | | 3.58 | 4.20 | us | transistors, wake bench |
+| Overshoot at wake | both ranges | | 7.1 | 8.3 | % | transistors, wake bench |
+| READY margin after settling | every wake of the top bench | 0.84 | 1.43 | | us | transistors, top bench |
+| Leg current change, 0 to 1.4 V | high range | | 0.021 | 0.023 | % | transistors, compliance bench |
+| Supply current beyond the legs | tt, low range and high range | | 32.3 / 44.7 | | uA | transistors, supply bench |
+| Power-down current, 125 C | both supplies | 0.06 | 0.36 | 1.91 | uA | transistors, sleep bench |
+| CTAT loop phase margin | | 67.7 | 71.3 | 79.7 | deg | transistors, loop bench |
+| npn13G2 collector-emitter voltage | every state of the top bench | | 0.71 | 0.80 | V | transistors, top bench |
+
+The power-down current misses the specification's 1 uA at ff_hot, where 1.89 uA of it is leakage of the sequencer's standard cells from VDDL. The stretch targets of 1% span error and 2 us settling are printed in CI. The span error holds the 1% stretch target without mismatch (0.66%), and settling misses the 2 us stretch target at every corner.
+
+![Leg A current against its nominal value over temperature, both ranges, three corners](leg_current.png)
+
+![Span error over temperature, three corners and the mismatch samples at tt](span_error.png)
+
+![DNL against code, ten mismatch samples of the extracted array at tt, low range](dnl.png)
+
+![Wake transient at code 57, tt, both ranges](wake.png)
+
+![Leg current change against leg voltage, high range, three corners](compliance.png)
+
+![The drawn trim DAC array](trim_dac_layout.png)
+
+The curves are drawn by `make plots RUN=<signoff run folder>` (doc/plots.py) from the run folders of the CI run named above. The layout picture is rendered from the drawn GDS by layout/render.py.
+
+## Trim procedure
+
+The trim corrects the gauge's resistor mismatch at 27 C. With the bridge unstrained, the code is searched for the least bridge output, and the code is then held by the user's logic and applied at every wake through TRIM_IN. Code 32 is zero trim. Each step moves leg B by 0.1% of leg A, so codes 8 and 56 cover a mismatch of -2.4% and +2.4%. The trim bench searches the code from the six bit weights measured at 27 C, which leaves at most 0.055% of imbalance, and the trimmed imbalance then drifts by at most 0.086% over -40 to 125 C.
+
+## Wake timing
+
+| Event | Time |
+|---|---|
+| WAKE rises | 0 |
+| EN rises, range and trim applied | at the third rising CLK edge after WAKE, 2 to 3 us |
+| Legs within 0.1% of final | 4.2 us after EN at worst |
+| READY rises | five CLK edges after EN, 5 us |
+| WAKE falls | EN and READY fall within gate delays, with or without CLK |
+
+A change of RANGE_IN or TRIM_IN while awake takes effect at the next wake. doc/wake_seq.rst describes the sequencer.
+
+## Model
+
+model/oribrix.va is a Verilog-A view of the whole source for OpenVAF with the ports of oribrix_core (VDD, VDDL, VSS, EN, RANGE, TRIM0 to TRIM5, LEG_A, LEG_B). It is compiled with `openvaf model/oribrix.va -o oribrix.osdi` and loaded in ngspice with `osdi oribrix.osdi`, then instantiated as a device with a `.model NAME oribrix_va` card. Its defaults are the fit at the typical corner, and the model bench writes the fitted card of each corner (oribrix_fit.mod in its run folder). In the CI run it agreed with the transistors within 0.022% over -40 to 125 C on codes and strains that the fit did not use. The model carries no mismatch and no layout effect.
+
+## Open rows
+
+| Row | Figure | Reason |
+|---|---|---|
+| Power-down current at 125 C | 1.91 uA at ff_hot | sequencer leakage from VDDL; a switched sequencer supply reached 0.066 uA, but its benches did not run to their end at every corner |
+| Span error under mismatch at the crossings | 2.71% in one of two samples at ss, 3.6 V, -40 C | spread of the hot-end correction and of the single-unit delta-VBE pair |
+| DNL on the DAC's own configuration | met at 0.26 LSB | counted as open because the other leaf cells in its bench stay schematics |
