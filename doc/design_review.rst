@@ -256,10 +256,12 @@ in the design and the bench or run that covers it. Rows whose bench is not built
        mean plus three sigma of the hot end comes to about 2.7% with the spread seen at tt.
      - serious
      - Open. The crossings drew two samples at each crossing (doc/crossings.rst), and one of
-       them reached 2.71% at ss, 3.6 V, -40 C. The run at ss_cold and ff_hot with mean and
-       three sigma, and the fix, are not done yet.
-     - span under mismatch at the crossings (doc/crossings.rst); the mean and three sigma run is
-       listed in signoff/pending.
+       them reached 2.71% at ss, 3.6 V, -40 C. Ten samples on seeds other than CI's (seed 101,
+       both ranges, 8.5 and 11.5 kOhm, 40 runs a corner) gave a mean of 0.99% and a sigma of
+       0.65% at ss_cold (mean plus three sigma 2.94%, worst 2.39%), and 0.92% and 0.69% at
+       ff_hot (3.00%, worst 2.45%). The finding stands, and the fix is not built yet.
+     - span under mismatch at the crossings (doc/crossings.rst); ``signoff sim
+       signoff/oribrix.toml span --corner ss_cold,ff_hot --samples 10 --seed 101`` of 01f87e1.
    * - R29
      - The sequencer needs no state in sleep, yet all its cells leak from VDDL (1.89 uA at
        ff_hot). Switching its supply off in sleep is a route not weighed before.
