@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all requirements netlists layout model flow records plots top check test signoff pictures clean
 .DELETE_ON_ERROR:
 
-all: netlists wake_seq_synth model top
+all: netlists wake_seq_synth layout model top
 
 include synth/synth.mk
 
@@ -54,7 +54,7 @@ flow:
 requirements:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-top: requirements netlists wake_seq_synth model
+top: requirements netlists wake_seq_synth layout model
 	signoff sim signoff/oribrix.toml top --corner tt
 
 test: requirements
