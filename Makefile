@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_XSCHEM := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
 # xschem in batch; several at once need undo in memory
 XSCHEM := xschem -q -x --rcfile $(KIT_XSCHEM)/xschemrc --tcl 'set undo_type memory'
-CELLS := ptat_core ctat_core ctat_ota sum_mirror output_legs trim_dac level_shifter
+CELLS := ptat_core ctat_core ctat_ota sum_mirror output_legs trim_dac level_shifter seq_power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all requirements netlists layout model flow records plots top check test signoff pictures clean

@@ -7,6 +7,9 @@ whole circuit with its sequencer, power-up in both orders and three wakes
 .include $ROOT/spice/oribrix.spice
 
 * vddl first with vdd 2 us later; at 32 us vddl drops and returns under vdd
+* the switched sequencer supply stops the trapezoidal method at clock edges
+.option method=gear
+
 vdd VDD 0 pwl(0 0 2u 0 3u {vdd})
 vddl VDDL 0 pwl(0 0 1u {vddl} 32u {vddl} 32.5u 0 34u 0 34.5u {vddl})
 
@@ -44,9 +47,38 @@ vmb LEG_B gauge_b 0
 xgauge gauge_a gauge_b 0 gauge r0=10k
 
 .control
-save i(vma) i(vmb) v(ready) v(wake) v(xdut.xcore.xptat.e1) v(xdut.xcore.xptat.e2) v(xdut.xcore.vbe)
+save i(vma) i(vmb) v(ready) v(wake) v(vddl) v(xdut.vddl_seq) v(xdut.xcore.xptat.e1) v(xdut.xcore.xptat.e2) v(xdut.xcore.vbe)
 tran 20n 50u
 write top.raw i(vma) i(vmb) v(ready) v(wake)
+
+* switched sequencer supply while awake
+meas tran vddl_level find v(vddl) at=10u
+meas tran seq_low_1 min v(xdut.vddl_seq) from=6u to=17u
+meas tran seq_low_2 min v(xdut.vddl_seq) from=20u to=31u
+meas tran seq_low_3 min v(xdut.vddl_seq) from=38u to=49u
+let seq_low = seq_low_1
+if seq_low_2 < seq_low
+  let seq_low = seq_low_2
+end
+if seq_low_3 < seq_low
+  let seq_low = seq_low_3
+end
+let seq_supply_drop_mv = (vddl_level - seq_low) * 1000
+print seq_supply_drop_mv
+
+* ready asleep and while the sequencer's supply comes up
+meas tran ready_asleep_1 max v(ready) from=0 to=5.4u
+meas tran ready_asleep_2 max v(ready) from=17.1u to=19.4u
+meas tran ready_asleep_3 max v(ready) from=31.1u to=37.4u
+let ready_asleep_v = ready_asleep_1
+if ready_asleep_2 > ready_asleep_v
+  let ready_asleep_v = ready_asleep_2
+end
+if ready_asleep_3 > ready_asleep_v
+  let ready_asleep_v = ready_asleep_3
+end
+print ready_asleep_v
+
 meas tran vce_ptat_unit max v(xdut.xcore.xptat.e1)
 meas tran vce_ptat_array max v(xdut.xcore.xptat.e2)
 meas tran vce_ctat max v(xdut.xcore.vbe)

@@ -204,17 +204,53 @@ this, 1.89 uA came from VDDL into the 45 cells of the sequencer and the level sh
 input inverters. The analog side drew 24 nA from VDD. The plan's budget of 0.2 uA for the
 sequencer does not hold for sg13g2_stdcell at this corner.
 
-The sequencer keeps no state that a wake needs, so its supply was switched off in sleep in a
-first attempt. An lv PMOS header of 10/0.5 um (12 nA off at ff and 125 C, against 110 nA at
-0.13 um) fed the sequencer and the level shifters' VDDL from a switched rail, an NMOS clamp
-held that rail at 0 V in sleep, an always-on AND gate held READY low, and the sequencer's
-wake input came from a slow-rise, fast-fall delay on the switched rail, so that its flip-flops
-stayed cleared while their supply came up. The sleep bench at ff_hot drew 0.066 uA with it
-(bench runs of the sleep deck). The same circuit stopped the sleep bench at tt and ss_cold and
-the top bench at tt and ss_cold with a time step too small 0.2 to 0.4 us after the switched
-domain woke, in the bench's clock driver or in Q3, and a faster rise of the header had stopped
-the sleep bench at ff_hot in the same way. A row is never taken from a stopped run, so the
-header is not in the design, and the row stays open with 1.91 uA at ff_hot.
+The sequencer keeps no state that a wake needs, so its supply is switched off in sleep. The
+seq_power cell feeds it from a switched rail, VDDL_SEQ, through an lv PMOS header of 20/0.5 um
+with about 4 pF of MOS decoupling, and an NMOS clamp holds the rail at 0 V in sleep. The level
+shifters stay on the always-on VDDL. A few kit cells on VDDL surround the sequencer: seven
+latches capture range and trim as WAKE rises, two flip-flops on the falling clock edge pass
+WAKE to the sequencer two edges later, once its rail is up, and two AND gates hold EN and READY
+low until then. The sequencer's own latches lose their contents with the rail, and its
+outputs float in sleep, which is why these cells are needed. The details are in
+doc/wake_seq.rst.
+
+================  ============  ============  ============
+Sleep current     tt            ss_cold       ff_hot
+================  ============  ============  ============
+Before            0.36 uA       0.06 uA       1.91 uA
+Switched supply   0.132 uA      0.029 uA      0.646 uA
+================  ============  ============  ============
+
+The figures are from the sleep bench with both supplies counted, on the schematic, in
+``signoff sim signoff/oribrix.toml sleep --corner tt,ss_cold,ff_hot``. At ff_hot 0.623 uA of
+the 0.646 uA comes from VDDL, most of it the always-on latches and flip-flops. The top bench
+ran to its end at every corner with the switched rail and gave ready margins of 1.41 us (tt),
+0.80 us (ss_cold) and 1.11 us (ff_hot), with READY below 0.05 V while asleep, through both
+power-up steps and the VDDL cycle, and in the first 0.4 us of each wake. In its first wake the
+trim code changes at 9 us, between WAKE and EN, and leg B stayed at code 57 (1.027 of leg A)
+at all three corners, read from the bench's waveforms. A clock edge dips the switched rail by
+92 mV at ss_cold, 117 mV at tt and 142 mV at ff_hot. Part of that dip is charge on the 30 fF
+that cshunt adds to every inner node of the cells.
+
+Three attempts led to this circuit.
+
+1. The first switched the level shifters with the sequencer and delayed WAKE by a slow
+   ramp on a capacitor, squared by two inverters on the switched rail. The sleep bench at
+   ff_hot drew 0.066 uA, but the sleep and top benches at tt and ss_cold stopped with a time
+   step too small 0.2 to 0.4 us after the switched domain woke.
+2. The same circuit on gear integration ran the sleep bench at tt to its end and drew
+   264 uA in sleep. The level shifters' VDDL-absent detector, fed by the switched rail, had
+   reached only 0.26 V 13 us after the rail fell, so the EN latch stayed high. With the
+   level shifters back on VDDL, READY pulsed for 25 ns at each wake, as the ready flip-flop
+   came up with its supply, and an AND gate with the delayed wake removed the pulse. The top
+   bench at ss_cold still stopped 0.22 us after a wake on both integration methods, each
+   time as the slow ramp crossed the first inverter's threshold. A Schmitt trigger in place
+   of that inverter moved the stop to the first wake but did not remove it.
+3. The delay now comes from two always-on flip-flops, whose edges are clock edges, and the
+   capture of range and trim moved to always-on latches. The sleep bench runs to its end at
+   every corner on the trapezoidal method. The top bench stopped at tt (27.5 us) and ss_cold
+   (5.0 us) on the trapezoidal method, at clock edges, and runs to its end at every corner
+   on gear integration, so the top deck sets method=gear as the start-up deck does.
 
 Start-up bench on gear integration
 ----------------------------------
@@ -222,6 +258,7 @@ Start-up bench on gear integration
 With the drawn DAC array in the core, the start-up bench at ff_hot stopped at 143 us, during
 the VDDL cycle, with a time step too small in Q1 (CI run of 4ae1df3). The same deck ran to its
 end on gear integration with a current ratio of 1.00, and so did tt and ss_cold (bench runs).
-The start-up deck alone therefore sets method=gear. Every other bench keeps the trapezoidal
-method with the options of signoff/oribrix.toml.
+The start-up deck therefore sets method=gear, and so does the top deck since the sequencer's
+supply is switched (see above). Every other bench keeps the trapezoidal method with the
+options of signoff/oribrix.toml.
 

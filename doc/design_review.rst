@@ -181,15 +181,19 @@ in the design and the bench or run that covers it. Rows whose bench is not built
      - Power-down at ff_hot was 1.92 uA against 1 uA, 1.89 uA of it the sequencer's leakage from
        VDDL.
      - serious
-     - Open. See R29 for the attempt so far.
+     - The sequencer's supply is switched off in sleep (R29). The sleep bench draws 0.646 uA
+       at ff_hot, 0.132 uA at tt and 0.029 uA at ss_cold, with both supplies counted.
      - sleep at every corner, both supplies counted.
    * - R21
      - By the kit's 125 C leakages, dropping the input latches or the applied flip-flops leaves
        1.3 to 1.5 uA; only range and trim held on the VDD side, or the sequencer switched off,
        reaches below 1 uA.
      - serious
-     - Open, with R17 and R29.
-     - sleep at every corner; logic and reset benches.
+     - Range and trim are captured as WAKE rises in seven latches on the always-on supply,
+       beside the switched sequencer, whose own latches and flip-flops are unchanged. The
+       sequencer bench keeps every check. In the top bench a trim change between WAKE and EN
+       waits for the next wake at every corner.
+     - sleep at every corner; logic and reset benches; top at every corner.
    * - R23
      - VDD at 3.6 V with VDDL at 1.08 V, and VDD at 3.0 V with VDDL at 1.32 V, put VDDL-driven
        pull-downs against VDD-driven loads in the level shifters and their VDDL detector.
@@ -266,11 +270,15 @@ in the design and the bench or run that covers it. Rows whose bench is not built
      - The sequencer needs no state in sleep, yet all its cells leak from VDDL (1.89 uA at
        ff_hot). Switching its supply off in sleep is a route not weighed before.
      - serious
-     - Open. A switched supply (header, clamp, always-on READY gate, delayed wake) drew
-       0.066 uA at ff_hot, but the sleep and top benches stopped with a time step too small at
-       tt and ss_cold just after the switched domain woke, so it is not in the design. The
-       routes of R17 and R21 are not weighed yet.
-     - sleep at every corner; top at every corner (the attempt's runs are in the design notes).
+     - The sequencer runs from a rail switched by a 20/0.5 um lv PMOS header, with 4 pF of
+       decoupling and a clamp to 0 V in sleep. Its wake comes from two always-on flip-flops
+       two falling clock edges after WAKE, so it stays cleared while its rail rises, and EN
+       and READY pass always-on AND gates with that delayed wake. The level shifters stay on
+       VDDL, because their VDDL-absent detector is too slow to clear EN when a switched rail
+       falls. READY stays below 0.05 V while asleep and at each wake. The top deck runs on
+       gear integration. Three attempts are in the design notes.
+     - sleep at every corner; top at every corner, with the ready_asleep row and the rail's
+       dip printed; logic and reset benches.
    * - R30
      - doc/ptat_core.png showed the PTAT core before the whole-unit mirrors and the current-mode
        start-up.

@@ -39,7 +39,8 @@ exactly SETTLE_CYCLES clock edges after en, 5 us at the default setting.
 
 When wake falls, en and ready fall together within gate delays and stay low
 until the next wake. range_out and trim_out keep the last applied values
-while asleep. Only en switches the bias, so these values have no effect until
+while asleep, unless the supply is switched off (see below). Only en
+switches the bias, so these values have no effect until
 the next wake loads new ones.
 
 After rst_n every output is 0. If wake is already high when rst_n rises, the
@@ -90,6 +91,31 @@ range_in and trim_in must be steady across the rising edge of wake, within
 the setup and hold times of the kit's sg13g2_dlhq_1 latch. A change inside
 that window is held as either the old or the new value, and it has settled
 long before the synchroniser loads it.
+
+Switched supply
+---------------
+
+In the whole circuit (spice/oribrix.spice) the sequencer runs from VDDL_SEQ, a rail that the
+seq_power cell switches off while wake is low. Its cells leak 1.89 uA at ff_hot, and none of
+its state is needed in sleep. A few kit cells stay on the always-on VDDL around it.
+
+==================================  ==========================================================
+Cells on VDDL                       Function
+==================================  ==========================================================
+sg13g2_nand2_1, 7 x sg13g2_dlhq_1   range and trim captured as wake rises, as the input
+                                    latches above do, because those lose their contents with
+                                    the rail
+sg13g2_inv_1, 2 x sg13g2_dfrbpq_1   wake passed on at the second falling clock edge after it
+                                    rises, and cleared at once when it falls
+2 x sg13g2_and2_1                   en and ready gated by that delayed wake
+==================================  ==========================================================
+
+The sequencer sees only the delayed wake, so it stays cleared until its rail is up. The rail
+is up about 0.1 us after wake, and the delayed wake follows 1 to 2 us after it. en therefore
+rises 3.5 to 4.5 us after wake and ready 8.5 to 9.5 us after it, at 1 MHz with the default
+settle count. While the rail is off the sequencer's outputs float, and its ready flip-flop can
+pulse as the rail comes up, so en and ready are gated. range_out and trim_out are lost in
+sleep, which does no harm because the bias is off and the next wake loads them again.
 
 Netlists
 --------

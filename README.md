@@ -67,7 +67,7 @@ flow/wake_seq.sh runs the kit's stock OpenROAD flow (ORFS under FLOW_HOME, platf
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of revision 2bd7d39 with an empty HOME ("CI run"), before trim unless a row says otherwise, whose tables are build/signoff/oribrix/spec/table.md and build/signoff/trim_dac/spec/table.md. The leaf cells are the drawn xschem schematics, with junction areas and estimated wire loads, except the trim DAC, which every bench simulates as extracted from its drawn layout. The options were `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). The start-up bench alone runs on gear integration, because the trapezoidal method stopped it at ff_hot. Every simulation ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending. Figures at the crossings of the specification's ranges are in doc/crossings.rst.
+Every figure below is from `.ci/run` on a clean clone of revision 2bd7d39 with an empty HOME ("CI run"), before trim unless a row says otherwise, whose tables are build/signoff/oribrix/spec/table.md and build/signoff/trim_dac/spec/table.md. The leaf cells are the drawn xschem schematics, with junction areas and estimated wire loads, except the trim DAC, which every bench simulates as extracted from its drawn layout. The options were `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). The start-up and whole-circuit benches run on gear integration, because the trapezoidal method stopped them (doc/design_notes.rst). Every simulation ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending. Figures at the crossings of the specification's ranges are in doc/crossings.rst.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
