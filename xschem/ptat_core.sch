@@ -155,21 +155,23 @@ mn2 degenerated, same size, loop gain below one} 40 -100 0 0 0.2 0.2 {}
 C {lab_wire.sym} 60 -230 0 0 {name=l11 lab=N1}
 C {lab_wire.sym} 260 -240 0 0 {name=l12 lab=PG}
 T {delta-vbe pair} 400 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} -40 -60 0 0 {name=Q1 Nx=1 selft=0 model=npn13G2 spiceprefix=X
+C {sg13g2_pr/npn13G2.sym} -40 -60 0 0 {name=Q1[1:4] Nx=1 selft=0 model=npn13G2 spiceprefix=X
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} -20 -60 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} -20 0 0 1 {name=l14 lab=VSS}
 C {lab_wire.sym} -20 -130 0 0 {name=l15 lab=E1}
 C {sg13g2_pr/rppd.sym} 320 -90 0 0 {name=RP w=1u l=104u m=1 b=0 body=VSS model=rppd spiceprefix=X}
 C {lab_wire.sym} 320 -130 0 0 {name=l16 lab=R2}
-C {sg13g2_pr/npn13G2.sym} 300 30 0 0 {name=Q2[1:8] Nx=1 selft=0 model=npn13G2 spiceprefix=X
+C {sg13g2_pr/npn13G2.sym} 300 30 0 0 {name=Q2[1:32] Nx=1 selft=0 model=npn13G2 spiceprefix=X
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 320 30 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 320 90 0 1 {name=l18 lab=VSS}
 C {lab_wire.sym} 320 -40 0 0 {name=l19 lab=E2}
-T {q1 one unit, q2 eight, each its own instance for the centroid
+T {q1 four units, q2 thirty-two, each its own instance for the centroid
+the kit draws a 10% area spread per instance whatever nx,
+so only the count of units averages the delta-vbe spread
 r_p: vt ln8 over 27k sets 2.0 uA, 104 squares
-self-heating off: 1.4 uW in q1 heats it by 0.02 K,
+self-heating off: q1 dissipates 1.4 uW, under 0.02 K of rise,
 and the kit's thermal node gives NaN at zero current} 400 90 0 0 0.2 0.2 {}
 T {start-up} -380 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -400 0 1 {name=MSP l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
