@@ -35,6 +35,75 @@ copy were fitted again for it, the worst of forty samples at tt was 1.51%, insid
 row, although the delta-VBE spread of a single unit still dominates the mismatch. On the drawn schematics, whose
 netlists draw the samples on other devices, the same forty-sample run gives up to 2.19%.
 
+Span error spread under mismatch
+--------------------------------
+
+Ten samples on seed 101 gave a span error mean plus three sigma of 2.94% at ss_cold and
+3.00% at ff_hot, against the 2.5% row. The hot end spread about twice as far as the cold
+end, and I_HOT at 125 C ranged from 276 to 517 nA at tt. The kit draws the emitter area of
+every npn13G2 instance with a spread of 10%, whatever its Nx, which is 2.6 mV of VBE at 27 C.
+With Q1 a single unit the delta-VBE had a sigma of 2.7 mV at -40 C against 42 mV, and the
+PTAT current a sigma of about 6%. I_HOT is the difference of a PTAT copy and a CTAT copy,
+so at 125 C the same spread gave I_HOT a sigma of about 20%.
+
+The devices were grouped and the span deck was run with the kit's mismatch switched off
+(mm_ok = 0) on every device outside one group, at tt, in the low range with 8.5 kOhm, on
+the seeds 1 to 10. The sigma of the span error at 125 C was 1.26% with every device drawn,
+0.90% with Q1 and Q2 alone, 0.03% with MN1 and MN2 alone, 0.09% with the I_HOT copies and
+rectifier (MO5, MC2, MH1, MH2, MHP, MHO) alone, 0.12% with the CTAT generator alone and
+0.19% with all other devices. Q1 and Q2 alone spread I_HOT by 58 nA of sigma, the I_HOT
+copies and rectifier by 13 nA. The delta-VBE pair was therefore enlarged, and the I_HOT path
+was left as it was.
+
+Eight units for Q1 and sixty-four for Q2 (first attempt) gave a mean plus three sigma of
+1.37% at tt in the same grouped deck with every device drawn (ten runs, worst 1.01%). Its
+transients ran to their end, but the wake overshoot rose from 7.1% to 9.5% at tt, from
+8.3% to 9.8% at ss_cold and from 7.2% to 9.9% at ff_hot (the run at 50 C), all in the
+high range, which leaves no margin to the 10% row. The charge of the larger emitter nodes
+holds the core above its current for longer after the start-up lets go, and the CTAT
+current and I_HOT overshoot with it. This was run with
+``signoff sim signoff/oribrix.toml wake --corner tt,ss_cold,ff_hot``.
+
+Four units for Q1 and thirty-two for Q2 (second attempt) are in the design. The ratio
+stays at eight, so R_P and the fitted shares are unchanged, and the delta-VBE spread is
+halved. The table gives the span error under mismatch before and after, from
+``signoff sim signoff/oribrix.toml span --corner ss_cold,ff_hot --samples 10 --seed 101``
+and, at tt on CI's seeds, ``signoff sim signoff/oribrix.toml span --corner tt``. Each corner
+has 40 runs (ten samples, both ranges, 8.5 and 11.5 kOhm), and sigma is the sample standard
+deviation of the 40 figures. The figures before the change are from da99a60, run with the
+same commands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, mean and sigma
+     - Before, mean plus three sigma and worst
+     - After, mean and sigma
+     - After, mean plus three sigma and worst
+   * - tt, CI's seeds
+     - 1.08% and 0.59%
+     - 2.87% and 2.20%
+     - 0.62% and 0.18%
+     - 1.15% and 0.89%
+   * - ss_cold, seed 101
+     - 0.99% and 0.65%
+     - 2.94% and 2.39%
+     - 0.69% and 0.29%
+     - 1.55% and 1.36%
+   * - ff_hot, seed 101
+     - 0.92% and 0.69%
+     - 3.00% and 2.45%
+     - 0.66% and 0.26%
+     - 1.45% and 1.34%
+
+Without mismatch the span error is 0.59% at tt, 0.67% at ss_cold and 0.50% at ff_hot. I_HOT
+at 125 C now ranges from 361 to 435 nA at tt. What is left of the spread comes from the
+delta-VBE pair, from the offset of the CTAT OTA and from the I_HOT sinks MH1 and MH2, in
+that order. The wake bench gives an overshoot of 8.2% at tt, 9.0% at ss_cold and 8.5% at
+ff_hot, and a settling of 4.21 us at ss_cold. All figures are from the schematic leaves
+with the DAC extracted, before trim.
+
 DAC current late at wake
 ------------------------
 

@@ -43,7 +43,7 @@ RANGE_IN and TRIM_IN are held in latches that close when WAKE rises, so a change
 
 | Cell | Contents | Current at 27 C, tt |
 |---|---|---|
-| ptat_core | delta-VBE cell, Q1 one npn13G2 and Q2 eight over 27 kOhm of rppd, cascoded PMOS mirror, start-up, seven cascoded PTAT outputs | 2 x 2.0 uA core |
+| ptat_core | delta-VBE cell, Q1 four npn13G2 and Q2 thirty-two over 27 kOhm of rppd, cascoded PMOS mirror, start-up, seven cascoded PTAT outputs | 2 x 2.0 uA core |
 | ctat_core | Q3 biased by a PTAT copy, PMOS pass device forcing VBE across R_C, Miller capacitor with nulling resistor, fast start of the pass gate | I_C about 2.4 uA |
 | ctat_ota | folded-cascode OTA with a PMOS input pair | 2 uA |
 | sum_mirror | cascoded NMOS summing diode, I_HOT rectifier, I_REF and I_DREF sinks switched with RANGE through their cascode gates | sum about 4.5 uA |
