@@ -236,6 +236,21 @@ in the design and the bench or run that covers it. Rows whose bench is not built
        effect.
      - ``model`` at every corner (``model.leg_error_pct``, ``model.span_error_max_pct``);
        ``make records``; the fault hot_copy_full_width.
+   * - R26
+     - Twenty mismatch samples on seeds other than CI's gave span errors up to 2.81% at tt with a
+       sigma of 0.52%, while CI's ten seeds showed 1.51%. The hot end spread twice as far as the
+       cold end, and I_HOT at 125 C ranged from 270 to 589 nA.
+     - serious
+     - The kit draws every npn13G2 instance with its own 10% spread of emitter area, whatever
+       its Nx, so a single Q1 gave delta-VBE a sigma of 2.7 mV at -40 C. Span decks with the
+       mismatch switched off outside one group of devices (tt, ten seeds) put 0.90% of the
+       1.26% sigma at 125 C on Q1 and Q2, and 0.09% on the I_HOT copies and rectifier, so the
+       I_HOT path was left as it was. Q1 is now four units and Q2 thirty-two, each its own
+       instance, at the same ratio of eight. Eight and sixty-four units gave a smaller spread
+       but a wake overshoot of 9.9% at ff_hot, too close to the 10% row.
+     - ``span`` under mismatch at tt (CI); ``signoff sim signoff/oribrix.toml span --corner
+       ss_cold,ff_hot --samples 10 --seed 101`` outside CI, mean plus three sigma 1.15% (tt),
+       1.55% (ss_cold) and 1.45% (ff_hot), in the design notes.
    * - R27
      - At every corner the DAC current came on 2.3 to 2.6 us after the legs and then rose to
        1.65 times its final value (ss_cold). This one event set the settling (5.21 us), overshoot
@@ -259,13 +274,13 @@ in the design and the bench or run that covers it. Rows whose bench is not built
      - Span error under mismatch on seeds other than CI's reached 2.28% at tt, and at ss_cold the
        mean plus three sigma of the hot end comes to about 2.7% with the spread seen at tt.
      - serious
-     - Open. The crossings drew two samples at each crossing (doc/crossings.rst), and one of
-       them reached 2.71% at ss, 3.6 V, -40 C. Ten samples on seeds other than CI's (seed 101,
-       both ranges, 8.5 and 11.5 kOhm, 40 runs a corner) gave a mean of 0.99% and a sigma of
-       0.65% at ss_cold (mean plus three sigma 2.94%, worst 2.39%), and 0.92% and 0.69% at
-       ff_hot (3.00%, worst 2.45%). The finding stands, and the fix is not built yet.
-     - span under mismatch at the crossings (doc/crossings.rst); ``signoff sim
-       signoff/oribrix.toml span --corner ss_cold,ff_hot --samples 10 --seed 101`` of 01f87e1.
+     - Fixed by R26. Before the fix, ten samples on seed 101 (both ranges, 8.5 and 11.5 kOhm,
+       40 runs a corner) gave a mean plus three sigma of 2.94% at ss_cold and 3.00% at ff_hot,
+       and one of two samples at the crossing ss, 3.6 V, -40 C reached 2.71%. With four and
+       thirty-two units the same runs give 1.55% at ss_cold and 1.45% at ff_hot (worst 1.36%
+       and 1.34%), and the crossings were run again (doc/crossings.rst).
+     - ``signoff sim signoff/oribrix.toml span --corner ss_cold,ff_hot --samples 10 --seed
+       101`` outside CI; span under mismatch at the crossings.
    * - R29
      - The sequencer needs no state in sleep, yet all its cells leak from VDDL (1.89 uA at
        ff_hot). Switching its supply off in sleep is a route not weighed before.
