@@ -14,8 +14,9 @@ The run was::
         --corner ff_hot_3v0,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ss_vdd_high_vddl_low,ff_vdd_low_vddl_high \
         --samples 2 -j 7 --out build/signoff/crossings
 
-on the revision with the extracted DAC array and NMOS steering switches, before the switched
-sequencer supply. Two mismatch samples were drawn where a row has samples. The slow and cold
+on revision 1ae345d, with the four and thirty-two unit delta-VBE pair and the switched
+sequencer supply. None of these benches runs the sequencer. Two mismatch samples were drawn
+where a row has samples. The slow and cold
 crossing (ss, 3.0 V, -40 C) is the ss_cold corner of CI and is not repeated here.
 
 Corners
@@ -44,21 +45,29 @@ Results
 ================================  ======  ==================  =======================================
 Row                               Limit   Worst figure        Where
 ================================  ======  ==================  =======================================
-Span error, nominal               2.5%    0.61%               ss_bcs_cold and ss_bcs_hot
-Span error, two samples           2.5%    2.71% (missed)      ss_vdd_high_vddl_low, 11.5 kOhm, high range, sample 1
-DAC DNL, two samples              0.75    0.104 LSB           ff_wcs_cold, low range
-DAC smallest step, two samples    0       0.963 LSB           ff_wcs_hot, low range
-Settling to 0.1%                  5 us    4.36 us             ff_hot_3v0, low range
+Span error, nominal               2.5%    0.60%               ss_bcs_cold, 11.5 kOhm, high range
+Span error, two samples           2.5%    1.01%               ss_bcs_cold, 11.5 kOhm, low range, sample 1
+DAC DNL, two samples              0.75    0.220 LSB           ff_wcs_cold, low range, sample 1
+DAC smallest step, two samples    0       0.780 LSB           ff_wcs_cold, low range, sample 1
+Settling to 0.1%                  5 us    4.25 us             ff_hot_3v0, low range
+Overshoot at wake (project row)   10%     11.44% (missed)     ss_vdd_high_vddl_low, high range
 Leg current, 0 to 1.4 V           0.2%    0.037%              ss_vdd_high_vddl_low
 CTAT loop phase margin            60 deg  67.1 deg            ff_hot_3v0
 Supply beyond the legs            50 uA   56.6 uA             ss_bcs_hot, high range (a figure, the row is set at tt)
-PTAT start-up                     0.98    not measured        ff_wcs_cold
+PTAT start-up                     0.98    1.00                every crossing
 ================================  ======  ==================  =======================================
 
-The start-up bench at ff_wcs_cold stopped at 10.6 us with a time step too small in Q1, so
-that crossing has no start-up figure. It ran to its end at the other six crossings with a
-current ratio of 1.00. The span error under mismatch at ss_vdd_high_vddl_low is the spread of
-R28 in the design review: one of two samples passes the limit, with the nominal span error at
-0.58%. Both stay listed in signoff/pending. The supply current beyond the legs rises to 56.6 uA
-in the high range at 125 C with bcs passives, because the rppd-set currents rise there. The row
-holds at the typical corner only, as the specification sets it.
+The start-up bench now runs on gear integration, and it ran to its end at every crossing,
+ff_wcs_cold included, where it had stopped on the trapezoidal method. The span error under
+mismatch stays near 1% at every crossing with the larger delta-VBE pair. Before that change,
+one of two samples at ss_vdd_high_vddl_low reached 2.71%.
+
+The wake overshoot passes the project's 10% row at three crossings, all in the high range:
+11.44% at ss_vdd_high_vddl_low, 10.47% at ff_wcs_cold and 10.07% at ff_wcs_hot. The run
+before the larger delta-VBE pair gave 10.58%, 9.59% and 8.87% at the same points, and the
+table of that run left the row out. The row exists to keep the legs inside their compliance
+while they settle, and even on a nominal 100 uA an 11.44% peak puts 1.28 V across an 11.5 kOhm gauge, below
+the 1.4 V of the compliance row. The miss is listed in signoff/pending. The supply current
+beyond the legs rises to 56.6 uA in the high range at 125 C with bcs passives, because the
+rppd-set currents rise there. The row holds at the typical corner only, as the specification
+sets it.

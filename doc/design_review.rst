@@ -199,7 +199,7 @@ in the design and the bench or run that covers it. Rows whose bench is not built
        pull-downs against VDD-driven loads in the level shifters and their VDDL detector.
      - serious
      - No change was needed: at both crossings the start-up bench gave a current ratio of 1.00
-       and the wake bench settled in 4.06 us and 4.36 us.
+       and the wake bench settled in 4.02 us and 4.25 us (crossings run of 1ae345d).
      - startup and wake at both supply crossings (doc/crossings.rst).
    * - R20
      - With its deck run to the end, startup at ss_cold left the PTAT core at zero current after
