@@ -68,39 +68,40 @@ flow/wake_seq.sh runs the kit's stock OpenROAD flow (ORFS under FLOW_HOME, platf
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of revision 2bd7d39 with an empty HOME ("CI run"), before trim unless a row says otherwise, whose tables are build/signoff/oribrix/spec/table.md and build/signoff/trim_dac/spec/table.md. The leaf cells are the drawn xschem schematics, with junction areas and estimated wire loads, except the trim DAC, which every bench simulates as extracted from its drawn layout. The options were `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). The start-up and whole-circuit benches run on gear integration, because the trapezoidal method stopped them (doc/design_notes.rst). Every simulation ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending. Figures at the crossings of the specification's ranges are in doc/crossings.rst.
+Every figure below is from `.ci/run` on a clean clone of revision 86391eb with an empty HOME ("CI run"), before trim unless a row says otherwise, whose tables are build/signoff/oribrix/spec/table.md and build/signoff/trim_dac/spec/table.md. The leaf cells are the drawn xschem schematics, with junction areas and estimated wire loads, except the trim DAC, which every bench simulates as extracted from its drawn layout. The options were `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). The start-up and whole-circuit benches run on gear integration, because the trapezoidal method stopped them (doc/design_notes.rst). Every simulation ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending. Figures at the crossings of the specification's ranges are in doc/crossings.rst.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Whole circuit, leg error at ready, tt | 2% | 0.39% | tt, code 32, both ranges | transistors, top | met |
-| Whole circuit, ready margin | 0 us or more | 0.84 us | ss_cold (1.43 us tt, 1.02 us ff_hot) | transistors, top | met |
+| Whole circuit, leg error at ready, tt | 2% | 0.38% | tt, code 32, both ranges | transistors, top | met |
+| Whole circuit, ready margin | 0 us or more | 0.78 us | ss_cold (1.38 us tt, 1.23 us ff_hot) | transistors, top | met |
 | npn13G2 VCE, every state | 1.5 V | 0.80 V | ss_cold | transistors, top | met |
-| Span error, -40 to 125 C, before trim | 2.5% | 0.66% | ss_cold, high range, 11.5 kOhm | transistors, span | met |
-| Span error under mismatch, 40 samples | 2.5% | 2.20% | tt, high range, 11.5 kOhm, sample 1 | transistors, span | met |
-| Span error, stretch | 1% | 0.66% | ss_cold | transistors, span | met |
-| Trim DAC DNL under mismatch | 0.75 LSB | 0.29 LSB | ss_cold, low range, sample 3 | extracted array, dnl | met |
-| Trim DAC monotonic under mismatch | step of 0 or more | 0.71 LSB smallest step | ss_cold, high range, sample 7 | extracted array, dnl | met |
+| Span error, -40 to 125 C, before trim | 2.5% | 0.67% | ss_cold, high range, 11.5 kOhm | transistors, span | met |
+| Span error under mismatch, 40 samples | 2.5% | 0.89% | tt, low range, 11.5 kOhm, sample 1 | transistors, span | met |
+| Span error, stretch | 1% | 0.67% | ss_cold | transistors, span | met |
+| Trim DAC DNL under mismatch | 0.75 LSB | 0.30 LSB | ss_cold, low range, sample 7 | extracted array, dnl | met |
+| Trim DAC monotonic under mismatch | step of 0 or more | 0.70 LSB smallest step | ss_cold, low range, sample 7 | extracted array, dnl | met |
 | Trim DAC LSB under mismatch | 0.09 to 0.11% | 0.100 to 0.105% | ss_cold and ff_hot, low range | extracted array, dnl | met |
-| Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.62% and +3.02% | ss_cold, low range | extracted array, dnl | met |
-| DNL on the DAC's own configuration | 0.75 LSB | 0.26 LSB | tt, low range, sample 3 | extracted array, signoff/trim_dac.toml | met on the array, listed open because the other leaves in its bench are schematics |
-| Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.086% (after trim) | ff_hot, high range, sample 3 | transistors, trim | met |
-| Imbalance left by the code search at 27 C | 0.1% | 0.055% (after trim) | tt, low range, sample 4 | transistors, trim | met |
-| Settling to 0.1% after enable | 5 us | 4.20 us | ss_cold, low range (3.58 us tt, 3.53 us ff_hot) | transistors, wake | met |
-| Settling, stretch | 2 us | 4.20 us | ss_cold, low range (3.46 us at best, ff_hot, high range) | transistors, wake | not met |
-| Overshoot at wake (project row) | 10% | 8.3% | ss_cold, high range (7.1% tt, 7.2% ff_hot) | transistors, wake | met |
+| Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.81% and +2.66% | ff_hot and ss_cold, low range | extracted array, dnl | met |
+| DNL on the DAC's own configuration | 0.75 LSB | 0.27 LSB | tt, low range, sample 7 | extracted array, signoff/trim_dac.toml | met on the array, listed open because the other leaves in its bench are schematics |
+| Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.059% (after trim) | ss_cold, low range, sample 8 | transistors, trim | met |
+| Imbalance left by the code search at 27 C | 0.1% | 0.054% (after trim) | tt, low range, sample 8 | transistors, trim | met |
+| Settling to 0.1% after enable | 5 us | 4.21 us | ss_cold, low range (3.61 us tt, 3.34 us ff_hot) | transistors, wake | met |
+| Settling, stretch | 2 us | 4.21 us | ss_cold, low range (3.27 us at best, tt, high range) | transistors, wake | not met |
+| Overshoot at wake (project row) | 10% | 9.0% | ss_cold, high range (8.2% tt, 8.5% ff_hot) | transistors, wake | met |
 | Leg current, 0 to 1.4 V, high range | 0.2% | 0.023% | ff_hot | transistors, compliance | met |
 | Supply current beyond the excitation, tt | 50 uA | 44.7 uA | high range (32.3 uA low range) | transistors, supply | met |
-| Power-down current at 125 C | 1 uA | 1.91 uA | ff_hot, 1.89 uA of it the sequencer's leakage from VDDL (0.36 uA tt, 0.06 uA ss_cold) | transistors, sleep | open |
+| Power-down current at 125 C | 1 uA | 0.65 uA | ff_hot, 0.62 uA of it from VDDL (0.13 uA tt, 0.029 uA ss_cold) | transistors, sleep | met |
+| READY while asleep and at each wake (project row) | 0.1 V | 0.049 V | ss_cold | transistors, top | met |
 | CTAT loop phase margin | 60 deg | 67.7 deg | ff_hot (79.7 at ss_cold) | transistors, loop | met |
 | PTAT start-up, current ratio | 0.98 | 1.00 | every corner | transistors, startup | met |
-| Model leg current against the transistors | 0.5% | 0.022% | ss_cold, codes 9 and 57 and full strain | model against transistors, model | met |
+| Model leg current against the transistors | 0.5% | 0.020% | ss_cold, codes 9 and 57 and full strain | model against transistors, model | met |
 | Span error from the model, every code, 1 C steps | 2.5% | 0.66% | ss_cold | model, model | met |
 | Sequencer bench (Icarus and around the model) and reset test | 0 failures, 0 unknown | 0 and 0 | RTL and netlist | logic and reset | met |
 | Routed sequencer: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798 ns, 0.125 ns | slow and fast Liberty, 5% derate | stock flow | met |
 
-doc/datasheet.md is the datasheet, with the electrical characteristics of this run and its main curves, which `make plots RUN=<folder of a signoff run>` draws. All four planted faults are caught: ptat_startup_gate_grounded (start-up), hot_copy_full_width (model span), wake_clear_needs_clock (sequencer bench) and trim_dac_msb_unit_in_bit4 (LVS of the drawn array). signoff reports the rows of signoff/oribrix.toml as "on the schematic", because every leaf but the trim DAC is a schematic. A later CI run of 01f87e1, which changed only documents and the pending list, gave the same figures and took 28.7 minutes on 8 cores, 21.3 of them in the rows of signoff/oribrix.toml.
+doc/datasheet.md is the datasheet, with the electrical characteristics of this run and its main curves, which `make plots RUN=<folder of a signoff run>` draws. All four planted faults are caught: ptat_startup_gate_grounded (start-up), hot_copy_full_width (model span), wake_clear_needs_clock (sequencer bench) and trim_dac_msb_unit_in_bit4 (LVS of the drawn array). signoff reports the rows of signoff/oribrix.toml as "on the schematic", because every leaf but the trim DAC is a schematic. The CI run took 37.2 minutes on 8 cores, 28.3 of them in the rows of signoff/oribrix.toml and 7.2 in its faults, which is more than the 30 minutes that CI aims at. signoff/oribrix.toml ended SIGNOFF PASS and signoff/trim_dac.toml SIGNOFF OPEN, with the row listed in signoff/pending.
 
-The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span, of the revision before cshunt was added). The signoff run of 4366e06 gave I_HOT as 387 nA at 125 C (tt, low range, 8.5 kOhm), and the span bench at tt of this revision gives 386 nA.
+The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span, of the revision before cshunt was added). The signoff run of 4366e06 gave I_HOT as 387 nA at 125 C (tt, low range, 8.5 kOhm), and the CI run above gives 386 nA.
 
 The 30 fF that cshunt puts on every node loads the gate lines too. The wake bench at ff_hot in the low range gave 3.76 us with 10 fF (bench run) and 4.10 us with 30 fF (signoff run of 4366e06), so the setting moves the settling figures by about a tenth at that corner.
 

@@ -6,14 +6,15 @@ Oribrix is a temperature-compensating excitation current source for a two-elemen
 
 - Two current legs of 25 uA or 100 uA, selected by RANGE_IN
 - Bridge span error within 0.7% over -40 to 125 C before trim, at every corner
-- Trim of leg B from -2.6% to +3.0% of leg A in steps of 0.1%
+- Trim of leg B from -2.8% to +2.6% of leg A in steps of 0.1%
 - Legs within 0.1% of final within 4.2 us of enable, READY five clocks after enable
+- Power-down current of 0.65 uA at most at 125 C, both supplies, with the sequencer's supply switched off
 - 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic supply
 - Verilog-A model for OpenVAF, for a user's top level
 
 ## Block diagram and pins
 
-The PTAT core (a delta-VBE cell on npn13G2 over rppd) and the CTAT generator (VBE over rppd, closed by a folded-cascode OTA) feed a cascoded NMOS summing diode, which also takes the rectified hot-end current I_HOT. The sum sets the reference of the two cascoded, source-degenerated PMOS legs and the reference of the trim DAC. The DAC's 63 long PMOS units are steered by NMOS switches into leg B or to ground. Eight level shifters bring EN, RANGE and TRIM[5:0] from the 1.2 V logic to the 3.3 V domain. README.md has the block diagram.
+The PTAT core (a delta-VBE cell on npn13G2 over rppd) and the CTAT generator (VBE over rppd, closed by a folded-cascode OTA) feed a cascoded NMOS summing diode, which also takes the rectified hot-end current I_HOT. The sum sets the reference of the two cascoded, source-degenerated PMOS legs and the reference of the trim DAC. The DAC's 63 long PMOS units are steered by NMOS switches into leg B or to ground. Eight level shifters bring EN, RANGE and TRIM[5:0] from the 1.2 V logic to the 3.3 V domain. In sleep the sequencer's supply is switched off by an lv PMOS header, and a few cells on the always-on VDDL hold the range and trim captured at WAKE and keep EN and READY low. README.md has the block diagram.
 
 | Pin | Direction | Domain | Description |
 |---|---|---|---|
@@ -40,32 +41,32 @@ The PTAT core (a delta-VBE cell on npn13G2 over rppd) and the CTAT generator (VB
 
 ## Electrical characteristics
 
-Every figure is from the CI run of revision 2bd7d39 (`.ci/run` on a clean clone), before trim unless the row says otherwise. "Transistors" means the drawn xschem schematics of every leaf with the trim DAC extracted from its drawn layout. Minimum and maximum are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives) and over the mismatch samples where the row has them. The typical column is tt without mismatch.
+Every figure is from the CI run of revision 86391eb (`.ci/run` on a clean clone), before trim unless the row says otherwise. "Transistors" means the drawn xschem schematics of every leaf with the trim DAC extracted from its drawn layout. Minimum and maximum are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives) and over the mismatch samples where the row has them. The typical column is tt without mismatch.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Leg current, low range | 27 C, code 32, 8.5 kOhm | 22.8 | 25.1 | 27.9 | uA | transistors, span bench |
-| Leg current, high range | 27 C, code 32, 8.5 kOhm | 91.3 | 100.3 | 111.4 | uA | transistors, span bench |
-| Leg error against nominal at READY | tt, code 32, both ranges | | 0.39 | | % | transistors, top bench |
-| Bridge span error, -40 to 125 C | before trim, both ranges, 8.5 and 11.5 kOhm | | 0.58 | 0.66 | % | transistors, span bench |
-| Bridge span error under mismatch | tt, 40 samples, before trim | 0.38 | | 2.20 | % | transistors, span bench |
+| Leg current, high range | 27 C, code 32, 8.5 kOhm | 91.3 | 100.2 | 111.4 | uA | transistors, span bench |
+| Leg error against nominal at READY | tt, code 32, both ranges | | 0.38 | | % | transistors, top bench |
+| Bridge span error, -40 to 125 C | before trim, both ranges, 8.5 and 11.5 kOhm | | 0.59 | 0.67 | % | transistors, span bench |
+| Bridge span error under mismatch | tt, 40 samples, before trim | 0.30 | | 0.89 | % | transistors, span bench |
 | Trim step (LSB) | against leg A, under mismatch | 0.100 | | 0.105 | % | extracted array, dnl bench |
-| Trim reach, code 0 | against leg A | -3.40 | | -2.62 | % | extracted array, dnl bench |
-| Trim reach, code 63 | against leg A | 3.02 | | 3.91 | % | extracted array, dnl bench |
-| DNL | under mismatch, both ranges | | | 0.29 | LSB | extracted array, dnl bench |
-| Smallest code step | under mismatch | 0.71 | | | LSB | extracted array, dnl bench |
-| Imbalance left by the code search | 27 C, gauge mismatch +/-2.4% | | | 0.055 | % | transistors, after trim |
-| Imbalance drift, -40 to 125 C | trimmed at 27 C, under mismatch | | | 0.086 | % | transistors, after trim |
-| Settling to 0.1% after enable | codes 32 and 57, and 50 C | | 3.58 | 4.20 | us | transistors, wake bench |
-| Overshoot at wake | both ranges | | 7.1 | 8.3 | % | transistors, wake bench |
-| READY margin after settling | every wake of the top bench | 0.84 | 1.43 | | us | transistors, top bench |
+| Trim reach, code 0 | against leg A | -3.72 | | -2.81 | % | extracted array, dnl bench |
+| Trim reach, code 63 | against leg A | 2.66 | | 3.76 | % | extracted array, dnl bench |
+| DNL | under mismatch, both ranges | | | 0.30 | LSB | extracted array, dnl bench |
+| Smallest code step | under mismatch | 0.70 | | | LSB | extracted array, dnl bench |
+| Imbalance left by the code search | 27 C, gauge mismatch +/-2.4% | | | 0.054 | % | transistors, after trim |
+| Imbalance drift, -40 to 125 C | trimmed at 27 C, under mismatch | | | 0.059 | % | transistors, after trim |
+| Settling to 0.1% after enable | codes 32 and 57, and 50 C | | 3.61 | 4.21 | us | transistors, wake bench |
+| Overshoot at wake | both ranges | | 8.2 | 9.0 | % | transistors, wake bench |
+| READY margin after settling | every wake of the top bench | 0.78 | 1.38 | | us | transistors, top bench |
 | Leg current change, 0 to 1.4 V | high range | | 0.021 | 0.023 | % | transistors, compliance bench |
 | Supply current beyond the legs | tt, low range and high range | | 32.3 / 44.7 | | uA | transistors, supply bench |
-| Power-down current, 125 C | both supplies | 0.06 | 0.36 | 1.91 | uA | transistors, sleep bench |
+| Power-down current, 125 C | both supplies | 0.029 | 0.13 | 0.65 | uA | transistors, sleep bench |
 | CTAT loop phase margin | | 67.7 | 71.3 | 79.7 | deg | transistors, loop bench |
 | npn13G2 collector-emitter voltage | every state of the top bench | | 0.71 | 0.80 | V | transistors, top bench |
 
-The power-down current misses the specification's 1 uA at ff_hot, where 1.89 uA of it is leakage of the sequencer's standard cells from VDDL. The stretch targets of 1% span error and 2 us settling are printed in CI. The span error holds the 1% stretch target without mismatch (0.66%), and settling misses the 2 us stretch target at every corner.
+Most of the power-down current at ff_hot (0.62 uA) is the leakage from VDDL of the always-on latches and flip-flops beside the switched sequencer. The stretch targets of 1% span error and 2 us settling are printed in CI. The span error holds the 1% stretch target without mismatch (0.67%), and settling misses the 2 us stretch target at every corner.
 
 ![Leg A current against its nominal value over temperature, both ranges, three corners](leg_current.png)
 
@@ -83,28 +84,28 @@ The curves are drawn by `make plots RUN=<signoff run folder>` (doc/plots.py) fro
 
 ## Trim procedure
 
-The trim corrects the gauge's resistor mismatch at 27 C. With the bridge unstrained, the code is searched for the least bridge output, and the code is then held by the user's logic and applied at every wake through TRIM_IN. Code 32 is zero trim. Each step moves leg B by 0.1% of leg A, so codes 8 and 56 cover a mismatch of -2.4% and +2.4%. The trim bench searches the code from the six bit weights measured at 27 C, which leaves at most 0.055% of imbalance, and the trimmed imbalance then drifts by at most 0.086% over -40 to 125 C.
+The trim corrects the gauge's resistor mismatch at 27 C. With the bridge unstrained, the code is searched for the least bridge output, and the code is then held by the user's logic and applied at every wake through TRIM_IN. Code 32 is zero trim. Each step moves leg B by 0.1% of leg A, so codes 8 and 56 cover a mismatch of -2.4% and +2.4%. The trim bench searches the code from the six bit weights measured at 27 C, which leaves at most 0.054% of imbalance, and the trimmed imbalance then drifts by at most 0.059% over -40 to 125 C.
 
 ## Wake timing
 
 | Event | Time |
 |---|---|
 | WAKE rises | 0 |
-| EN rises, range and trim applied | at the third rising CLK edge after WAKE, 2 to 3 us |
+| Sequencer's supply up | about 0.1 us |
+| EN rises, range and trim applied | 3.5 to 4.5 us |
 | Legs within 0.1% of final | 4.2 us after EN at worst |
-| READY rises | five CLK edges after EN, 5 us |
+| READY rises | five CLK edges after EN, 8.5 to 9.5 us |
 | WAKE falls | EN and READY fall within gate delays, with or without CLK |
 
-A change of RANGE_IN or TRIM_IN while awake takes effect at the next wake. doc/wake_seq.rst describes the sequencer.
+The times hold for the 1 MHz clock. The sequencer sees WAKE two falling CLK edges late, so that its supply is up before its clear ends, and EN rises at the third rising edge after that. RANGE_IN and TRIM_IN are captured as WAKE rises, and a change after that, before EN or while awake, takes effect at the next wake. doc/wake_seq.rst describes the sequencer.
 
 ## Model
 
-model/oribrix.va is a Verilog-A view of the whole source for OpenVAF with the ports of oribrix_core (VDD, VDDL, VSS, EN, RANGE, TRIM0 to TRIM5, LEG_A, LEG_B). It is compiled with `openvaf model/oribrix.va -o oribrix.osdi` and loaded in ngspice with `osdi oribrix.osdi`, then instantiated as a device with a `.model NAME oribrix_va` card. Its defaults are the fit at the typical corner, and the model bench writes the fitted card of each corner (oribrix_fit.mod in its run folder). In the CI run it agreed with the transistors within 0.022% over -40 to 125 C on codes and strains that the fit did not use. The model carries no mismatch and no layout effect.
+model/oribrix.va is a Verilog-A view of the whole source for OpenVAF with the ports of oribrix_core (VDD, VDDL, VSS, EN, RANGE, TRIM0 to TRIM5, LEG_A, LEG_B). It is compiled with `openvaf model/oribrix.va -o oribrix.osdi` and loaded in ngspice with `osdi oribrix.osdi`, then instantiated as a device with a `.model NAME oribrix_va` card. Its defaults are the fit at the typical corner, and the model bench writes the fitted card of each corner (oribrix_fit.mod in its run folder). In the CI run it agreed with the transistors within 0.020% over -40 to 125 C on codes and strains that the fit did not use. The model carries no mismatch and no layout effect.
 
 ## Open rows
 
 | Row | Figure | Reason |
 |---|---|---|
-| Power-down current at 125 C | 1.91 uA at ff_hot | sequencer leakage from VDDL; a switched sequencer supply reached 0.066 uA, but its benches did not run to their end at every corner |
-| Span error under mismatch at the crossings | 2.71% in one of two samples at ss, 3.6 V, -40 C | spread of the hot-end correction and of the single-unit delta-VBE pair |
-| DNL on the DAC's own configuration | met at 0.26 LSB | counted as open because the other leaf cells in its bench stay schematics |
+| DNL on the DAC's own configuration | met at 0.27 LSB | counted as open because the other leaf cells in its bench stay schematics |
+| Wake overshoot at the crossings | 11.44% at ss, 3.6 V, VDDL 1.08 V, -40 C, high range | above the project's 10% row at three crossings (doc/crossings.rst); the CI corners give 9.0% at worst |
