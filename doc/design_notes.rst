@@ -291,11 +291,14 @@ Switched supply   0.132 uA      0.029 uA      0.646 uA
 ================  ============  ============  ============
 
 The figures are from the sleep bench with both supplies counted, on the schematic, in
-``signoff sim signoff/oribrix.toml sleep --corner tt,ss_cold,ff_hot``. At ff_hot 0.623 uA of
-the 0.646 uA comes from VDDL, most of it the always-on latches and flip-flops. The top bench
-ran to its end at every corner with the switched rail and gave ready margins of 1.41 us (tt),
-0.80 us (ss_cold) and 1.11 us (ff_hot), with READY below 0.05 V while asleep, through both
-power-up steps and the VDDL cycle, and in the first 0.4 us of each wake. In its first wake the
+``signoff sim signoff/oribrix.toml sleep --corner tt,ss_cold,ff_hot``, and the CI run of
+86391eb gave the same. At ff_hot 0.623 uA of the 0.646 uA comes from VDDL, most of it the
+always-on latches and flip-flops. The top bench ran to its end at every corner with the
+switched rail and gave ready margins of 1.41 us (tt), 0.80 us (ss_cold) and 1.11 us (ff_hot)
+in ``signoff sim signoff/oribrix.toml top --corner tt,ss_cold,ff_hot``, before the larger
+delta-VBE pair (1.38, 0.78 and 1.23 us in the CI run of 86391eb). READY stayed below 0.05 V
+while asleep, through both power-up steps and the VDDL cycle, and in the first 0.4 us of
+each wake. In its first wake the
 trim code changes at 9 us, between WAKE and EN, and leg B stayed at code 57 (1.027 of leg A)
 at all three corners, read from the bench's waveforms. A clock edge dips the switched rail by
 92 mV at ss_cold, 117 mV at tt and 142 mV at ff_hot. Part of that dip is charge on the 30 fF
