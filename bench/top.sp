@@ -56,39 +56,23 @@ meas tran vddl_level find v(vddl) at=10u
 meas tran seq_low_1 min v(xdut.vddl_seq) from=6u to=17u
 meas tran seq_low_2 min v(xdut.vddl_seq) from=20u to=31u
 meas tran seq_low_3 min v(xdut.vddl_seq) from=38u to=49u
-let seq_low = seq_low_1
-if seq_low_2 < seq_low
-  let seq_low = seq_low_2
-end
-if seq_low_3 < seq_low
-  let seq_low = seq_low_3
-end
-let seq_supply_drop_mv = (vddl_level - seq_low) * 1000
+compose seq_lows values seq_low_1 seq_low_2 seq_low_3
+let seq_supply_drop_mv = (vddl_level - vecmin(seq_lows)) * 1000
 print seq_supply_drop_mv
 
 * ready asleep and while the sequencer's supply comes up
 meas tran ready_asleep_1 max v(ready) from=0 to=5.4u
 meas tran ready_asleep_2 max v(ready) from=17.1u to=19.4u
 meas tran ready_asleep_3 max v(ready) from=31.1u to=37.4u
-let ready_asleep_v = ready_asleep_1
-if ready_asleep_2 > ready_asleep_v
-  let ready_asleep_v = ready_asleep_2
-end
-if ready_asleep_3 > ready_asleep_v
-  let ready_asleep_v = ready_asleep_3
-end
+compose ready_highs values ready_asleep_1 ready_asleep_2 ready_asleep_3
+let ready_asleep_v = vecmax(ready_highs)
 print ready_asleep_v
 
 meas tran vce_ptat_unit max v(xdut.xcore.xptat.e1)
 meas tran vce_ptat_array max v(xdut.xcore.xptat.e2)
 meas tran vce_ctat max v(xdut.xcore.vbe)
-let vce_max_v = vce_ptat_unit
-if vce_ptat_array > vce_max_v
-  let vce_max_v = vce_ptat_array
-end
-if vce_ctat > vce_max_v
-  let vce_max_v = vce_ctat
-end
+compose vces values vce_ptat_unit vce_ptat_array vce_ctat
+let vce_max_v = vecmax(vces)
 print vce_max_v
 .endc
 .end
