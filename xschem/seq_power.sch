@@ -43,7 +43,7 @@ C {lab_pin.sym} 220 -80 0 1 {name=l3 lab=VDDL}
 C {lab_pin.sym} 220 -140 0 1 {name=l4 lab=VDDL}
 T {0.5 um long: 24 nA off
 at ff and 125 C, about ten
-times less than at 0.13 um} 240 -130 0 0 0.2 0.2 {}
+times less than at 0.13 um} 340 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 0 {name=MPD w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 40 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=l6 lab=VSS}
