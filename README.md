@@ -99,7 +99,7 @@ Every figure below is from `.ci/run` on a clean clone of revision 86391eb with a
 | Sequencer bench (Icarus and around the model) and reset test | 0 failures, 0 unknown | 0 and 0 | RTL and netlist | logic and reset | met |
 | Routed sequencer: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798 ns, 0.125 ns | slow and fast Liberty, 5% derate | stock flow | met |
 
-doc/datasheet.md is the datasheet, with the electrical characteristics of this run and its main curves, which `make plots RUN=<folder of a signoff run>` draws. All four planted faults are caught: ptat_startup_gate_grounded (start-up), hot_copy_full_width (model span), wake_clear_needs_clock (sequencer bench) and trim_dac_msb_unit_in_bit4 (LVS of the drawn array). signoff reports the rows of signoff/oribrix.toml as "on the schematic", because every leaf but the trim DAC is a schematic. The CI run took 37.2 minutes on 8 cores, 28.3 of them in the rows of signoff/oribrix.toml and 7.2 in its faults. A CI run of fc33156, which changed only documents, the curves and the pending list, gave the same figures in 34.5 minutes (26.8 in the rows, 5.8 in the faults). Both are more than the 30 minutes that CI aims at. signoff/oribrix.toml ended SIGNOFF PASS and signoff/trim_dac.toml SIGNOFF OPEN, with the row listed in signoff/pending.
+doc/datasheet.md is the datasheet, with the electrical characteristics of this run and its main curves, which `make plots RUN=<folder of a signoff run>` draws. All four planted faults are caught: ptat_startup_gate_grounded (start-up), hot_copy_full_width (model span), wake_clear_needs_clock (sequencer bench) and trim_dac_msb_unit_in_bit4 (LVS of the drawn array). signoff reports the rows of signoff/oribrix.toml as "on the schematic", because every leaf but the trim DAC is a schematic. The CI run took 37.2 minutes on 8 cores, 28.3 of them in the rows of signoff/oribrix.toml and 7.2 in its faults. A CI run of fc33156, which changed only documents, the curves and the pending list, gave the same figures in 34.5 minutes (26.8 in the rows, 5.8 in the faults), and one of 454ff9a, whose whole-circuit deck takes its largest and smallest values in fewer lines, gave them again in 29.9 minutes (22.5 in the rows, 5.4 in the faults). The first two are more than the 30 minutes that CI aims at, and the third meets it with 9 s to spare. signoff/oribrix.toml ended SIGNOFF PASS and signoff/trim_dac.toml SIGNOFF OPEN, with the row listed in signoff/pending.
 
 The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span, of the revision before cshunt was added). The signoff run of 4366e06 gave I_HOT as 387 nA at 125 C (tt, low range, 8.5 kOhm), and the CI run above gives 386 nA.
 
