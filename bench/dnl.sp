@@ -16,7 +16,7 @@ rgb gauge_b 0 10k
 .control
 save i(vma) i(vmb)
 * static codes in a transient, because a dc sweep can flip the level shifters' latches
-tran 10n 14.5u
+tran 10n 37u 0 250n
 write dnl.raw i(vma) i(vmb)
 .endc
 .end

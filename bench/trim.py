@@ -12,6 +12,7 @@ from oribrix_meas import MeasError, dnl, imbalance, raw, span  # noqa: E402
 
 DELTAS = {"pos": 0.024, "neg": -0.024}
 LOW_C, HIGH_C = -40.0, 125.0
+SEARCH_SEQUENCE = dnl.SEQUENCE[:dnl.SEQUENCE.index(63) + 1]
 
 PREAMBLE = """.include {header}
 .include {netlist}
@@ -34,8 +35,9 @@ WEIGHTS = """trim dac bit weights at 27 C
 .control
 option temp=27
 save i(vma) i(vmb)
-* static codes in a transient, because a dc sweep can flip the level shifters' latches
-tran 10n 14.5u
+* static codes in a transient, because a dc sweep can flip the level shifters' latches;
+* the search needs only the bit weights, so the staircase stops at code 63
+tran 10n {stop:g}u 0 250n
 write weights.raw i(vma) i(vmb)
 .endc
 .end
@@ -46,14 +48,14 @@ SWEEPS = """trimmed imbalance over temperature
 .control
 * each sweep starts at 27 C and steps outward, because a cold operating point found
 * from nothing can land the level shifters' latches in the wrong state
+* the cold half starts from the hot half's last solution, which saves a second gmin stepping
 alterparam code_x = {code_pos}
 alterparam delta_x = {positive}
 reset
 save v(gauge_a) v(gauge_b)
 dc temp 27 125 14
 write trim_pos_hot.raw v(gauge_a) v(gauge_b)
-reset
-dc temp 27 -40 -16.75
+dc temp 27 -40 -8.375
 write trim_pos_cold.raw v(gauge_a) v(gauge_b)
 
 alterparam code_x = {code_neg}
@@ -62,8 +64,7 @@ reset
 save v(gauge_a) v(gauge_b)
 dc temp 27 125 14
 write trim_neg_hot.raw v(gauge_a) v(gauge_b)
-reset
-dc temp 27 -40 -16.75
+dc temp 27 -40 -8.375
 write trim_neg_cold.raw v(gauge_a) v(gauge_b)
 .endc
 .end
@@ -111,8 +112,9 @@ def main():
     value_range = int(float(os.environ["SIGNOFF_RANGE"]))
     preamble = PREAMBLE.format(header=header, netlist=netlist, root=ROOT, range=value_range)
     try:
-        simulate(folder, "weights", WEIGHTS.format(preamble=preamble))
-        _, current, leg_a = dnl.from_transient(folder / "weights.raw")
+        stop = dnl.START + dnl.STEP * len(SEARCH_SEQUENCE)
+        simulate(folder, "weights", WEIGHTS.format(preamble=preamble, stop=stop * 1e6))
+        _, current, leg_a = dnl.from_transient(folder / "weights.raw", sequence=SEARCH_SEQUENCE)
         codes = {name: best_code(current, leg_a, delta) for name, delta in DELTAS.items()}
         simulate(folder, "sweeps", SWEEPS.format(preamble=preamble, code_pos=codes["pos"], code_neg=codes["neg"],
                                                  positive=DELTAS["pos"], negative=DELTAS["neg"]))

@@ -6,10 +6,10 @@ CODES = 64
 BITS = 6
 
 # static codes of the weights transient, each held for STEP from START on and read SETTLE in
-SEQUENCE = (0, 1, 2, 4, 8, 16, 32, 31, 63)
+SEQUENCE = (0, 1, 3, 7, 15, 31, 63, 32, 16)
 START = 1e-6
-STEP = 1.5e-6
-SETTLE = 1.4e-6
+STEP = 4e-6
+SETTLE = 3.9e-6
 
 
 def dnl(codes, leg_b, leg_a):
@@ -79,17 +79,18 @@ def build_codes(zero, weights):
 
 
 def from_weights(samples):
-    needed = [0] + [1 << bit for bit in range(BITS)]
+    # each bit's weight is the step as it turns on above the bits below it
+    needed = [(1 << bit) - 1 for bit in range(BITS + 1)]
     missing = [code for code in needed if code not in samples]
     if missing:
         raise MeasError(f"codes {missing} are not sampled, the bit weights need them")
     zero = samples[0][0]
-    weights = np.array([samples[1 << bit][0] - zero for bit in range(BITS)])
+    weights = np.array([samples[(2 << bit) - 1][0] - samples[(1 << bit) - 1][0] for bit in range(BITS)])
     current = build_codes(zero, weights)
     leg_a = np.array([value[1] for value in samples.values()])
     figures = dnl(np.arange(CODES), current, np.mean(leg_a))
 
-    # codes that are not a single bit show whether the weights add up
+    # codes off that path show whether the weights add up
     lsb = (current[-1] - current[0]) / (CODES - 1)
     checks = [code for code in samples if code not in needed]
     figures["additivity_lsb"] = max(
@@ -97,13 +98,13 @@ def from_weights(samples):
     return figures, current, float(np.mean(leg_a))
 
 
-def from_transient(path, leg_b="i(vmb)", leg_a="i(vma)"):
+def from_transient(path, leg_b="i(vmb)", leg_a="i(vma)", sequence=SEQUENCE):
     plots = [plot for plot in raw.read(path) if plot.scale == "time"]
     if len(plots) != 1:
         raise MeasError(f"{path}: {len(plots)} transient plots, exactly one is needed")
     plot = plots[0]
     try:
-        samples = sample_codes(raw.vector(plot, "time"), raw.vector(plot, leg_b), raw.vector(plot, leg_a))
+        samples = sample_codes(raw.vector(plot, "time"), raw.vector(plot, leg_b), raw.vector(plot, leg_a), sequence)
     except MeasError as exc:
         raise MeasError(f"{path}: {exc}") from None
     return from_weights(samples)

@@ -100,9 +100,13 @@ def test_weights_short_msb():
 
 
 def test_weights_that_do_not_add_up():
+    # bit 4 steps by 18 units on the path, with bit 0 on, and by 16 alone at code 16
     values = figures("weights", CASES / "meas_weights.raw", "--b", "i(vcoupled)", "--a", "i(vla)")
-    assert values["dnl_max_lsb"] == pytest.approx(0, abs=1e-6)
-    assert values["additivity_lsb"] == pytest.approx(2, rel=1e-5)
+    codes = np.arange(64)
+    units = ((codes[:, None] >> np.arange(6)) & 1) @ np.array([1, 2, 4, 8, 18, 32])
+    lsb = 65 / 63
+    assert values["dnl_max_lsb"] == pytest.approx(np.max(np.abs(np.diff(units) / lsb - 1)), rel=1e-5)
+    assert values["additivity_lsb"] == pytest.approx(2 / lsb, rel=1e-5)
 
 
 def test_weights_refuse_a_stopped_transient():

@@ -60,19 +60,32 @@ def test_short_msb_matches_the_code_loop():
 
 
 def test_weights_that_do_not_add_up():
-    figures, _, _ = from_weights(samples_of(BINARY, extra={63: 2 * UNIT}))
+    figures, _, _ = from_weights(samples_of(BINARY, extra={32: 2 * UNIT}))
     assert figures["additivity_lsb"] == pytest.approx(2, rel=1e-6)
+    figures, _, _ = from_weights(samples_of(BINARY, extra={16: -2 * UNIT}))
+    assert figures["additivity_lsb"] == pytest.approx(2, rel=1e-6)
+
+
+def test_weights_are_steps_of_the_bit_path():
+    # a bit 4 that gives 2 units more once bit 0 is on: its step on the path holds them
+    samples = samples_of(BINARY, extra={31: 2 * UNIT, 63: 2 * UNIT})
+    figures, current, _ = from_weights(samples)
+    assert current[16] - current[0] == pytest.approx(18 * UNIT, rel=1e-9)
+    assert figures["additivity_lsb"] == pytest.approx(2 * 63 / 65, rel=1e-6)
 
 
 def test_missing_bit():
     samples = samples_of(BINARY)
-    del samples[8]
-    with pytest.raises(MeasError, match=r"\[8\]"):
+    del samples[7]
+    with pytest.raises(MeasError, match=r"\[7\]"):
         from_weights(samples)
 
 
+END = START + STEP * len(SEQUENCE)
+
+
 def staircase(end, weights=BINARY):
-    time = np.linspace(0, end, 14501)
+    time = np.linspace(0, end, 37001)
     steps = np.floor((time - START) / STEP).astype(int)
     codes = np.array([SEQUENCE[step] if 0 <= step < len(SEQUENCE) else 0 for step in steps])
     current = build_codes(BOTTOM, weights)[codes]
@@ -80,7 +93,7 @@ def staircase(end, weights=BINARY):
 
 
 def test_sampling_reads_each_code():
-    samples = sample_codes(*staircase(14.5e-6))
+    samples = sample_codes(*staircase(END))
     assert list(samples) == list(SEQUENCE)
     for code, (leg_b, leg_a) in samples.items():
         assert leg_b == pytest.approx(BOTTOM + UNIT * code, rel=1e-12)
@@ -89,4 +102,4 @@ def test_sampling_reads_each_code():
 
 def test_sampling_refuses_a_stopped_transient():
     with pytest.raises(MeasError, match="ends at"):
-        sample_codes(*staircase(14e-6))
+        sample_codes(*staircase(END - 0.5e-6))

@@ -16,9 +16,9 @@ vla leg_a 0 0
 
 .control
 set num_threads=1
-tran 10n 14.5u
+tran 10n 37u
 write meas_weights.raw
-tran 10n 14u
+tran 10n 36.5u
 write meas_weights_short.raw
 .endc
 .end
