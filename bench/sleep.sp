@@ -41,7 +41,7 @@ xgauge LEG_A LEG_B 0 gauge r0=10k
 
 .control
 save i(vdd) i(vddl) v(ready)
-tran 20n 30u
+tran 20n 30u 0 100n
 meas tran ready_high find v(ready) at=15u
 meas tran i_vdd avg i(vdd) from=22u to=30u
 meas tran i_vddl avg i(vddl) from=22u to=30u

@@ -43,7 +43,7 @@ print forced_mv
 set forced_value = "$&forced_mv"
 alterparam forced=0
 reset
-tran 20n 285u
+tran 20n 285u 0 200n
 let drop = v(xdut.xptat.r2) - v(xdut.xptat.e2)
 * resampled on the 20 ns step, so that index k is k times 20 ns
 linearize drop
