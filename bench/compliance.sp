@@ -13,16 +13,23 @@ vmb LEG_B sweep 0
 
 .control
 save i(vma) i(vmb)
-dc vleg 0 1.4 0.05
+dc vleg 0 1.7 0.05
 write compliance.raw i(vma) i(vmb)
 let ia = i(vma)
 let ib = i(vmb)
+
+* 0 to 1.4 V, points 0 to 28
+let shift_a = (vecmax(ia[0,28]) - vecmin(ia[0,28])) / mean(ia[0,28]) * 100
+let shift_b = (vecmax(ib[0,28]) - vecmin(ib[0,28])) / mean(ib[0,28]) * 100
+compose shifts values shift_a shift_b
+let leg_shift_pct = vecmax(shifts)
+print leg_shift_pct
+
+* up to 1.7 V, an 11.5 kOhm gauge at full strain and 125 C with the wake's overshoot
 let shift_a = (vecmax(ia) - vecmin(ia)) / mean(ia) * 100
 let shift_b = (vecmax(ib) - vecmin(ib)) / mean(ib) * 100
-let leg_shift_pct = shift_a
-if shift_b > shift_a
-  let leg_shift_pct = shift_b
-end
-print leg_shift_pct
+compose shifts values shift_a shift_b
+let leg_shift_peak_pct = vecmax(shifts)
+print leg_shift_peak_pct
 .endc
 .end

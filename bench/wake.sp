@@ -5,13 +5,13 @@ leg settling after enable, from a long sleep
 .include $ROOT/spice/oribrix_core.spice
 .include $ROOT/bench/harness.spice
 .include $ROOT/bench/code_static.spice
-.param range_x={range} code_x=57
+.param range_x={range} code_x=57 r0_x=10k strain_x=0
 
 * enable at 2 us with 5 ns edges
 ven en_s 0 pulse(0 {vddl} 2u 5n 5n 1 2)
 vma LEG_A gauge_a 0
 vmb LEG_B gauge_b 0
-xgauge gauge_a gauge_b 0 gauge r0=10k
+xgauge gauge_a gauge_b 0 gauge r0={r0_x} strain={strain_x}
 
 .control
 * leg b's main part against leg a, from a wake at code 0 with no dac current in leg b;
@@ -23,7 +23,10 @@ tran 10n 10u
 let last = length(time) - 1
 let main_ratio = i(vmb)[last] / i(vma)[last]
 
+* the gauge's ends at full strain: 11.5 kOhm at code 57 puts the legs highest, 8.5 kOhm at code 32
 alterparam code_x=57
+alterparam r0_x=11.5k
+alterparam strain_x=2.5e-4
 reset
 save i(vma) i(vmb) v(xdut.ifs_d) v(xdut.dg)
 save @n.xdut.xctat.xcore.xmfb.nsg13_hv_pmos[ids] @n.xdut.xlegs.xmfb.nsg13_hv_pmos[ids]
@@ -49,6 +52,7 @@ let threshold_dac_na = sink[last] * 1e9
 print boosts_on threshold_ctat_na threshold_leg_na threshold_dac_na
 
 alterparam code_x=32
+alterparam r0_x=8.5k
 reset
 save i(vma) i(vmb)
 tran 10n 22.5u
@@ -57,6 +61,8 @@ write wake_32.raw i(vma) i(vmb) idac
 
 * 8 C above the i_hot knee, near 42 C; reset reloads the deck's .temp, so the option follows it
 alterparam code_x=57
+alterparam r0_x=10k
+alterparam strain_x=0
 reset
 option temp=50
 save i(vma) i(vmb)
