@@ -13,19 +13,21 @@ whole circuit with its sequencer, power-up in both orders and three wakes
 vdd VDD 0 pwl(0 0 2u 0 3u {vdd})
 vddl VDDL 0 pwl(0 0 1u {vddl} 32u {vddl} 32.5u 0 34u 0 34.5u {vddl})
 
-* wakes at 5 us (low range, code 57, range and trim changed while awake), 19 us (high range, code 32)
-* and 37 us (low range, code 32), each 12 us long
+* wakes at 5 us (low range, code 57), 19 us (high range, code 32) and 37 us (low range, code 32),
+* each 12 us long; half a microsecond into each wake, before the sequencer's own capture two falling
+* clock edges later, range and trim change to a setting that must wait for the next wake, and the
+* setting of the next wake is applied while awake (9 us and 23 us)
 vclk clk_s 0 pulse(0 {vddl} 0.5u 5n 5n 0.495u 1u)
 vrst rst_s 0 pwl(0 0 4u 0 4.005u {vddl} 32u {vddl} 32.005u 0 36u 0 36.005u {vddl})
 vwake wake_s 0 pwl(0 0 5u 0 5.005u {vddl} 17u {vddl} 17.005u 0 19u 0 19.005u {vddl} 31u {vddl} 31.005u 0 37u 0 37.005u {vddl} 49u {vddl} 49.005u 0)
-vrange range_s 0 pwl(0 0 9u 0 9.005u {vddl} 33u {vddl} 33.005u 0)
-* code 57 until 9 us, then 32
-vt5 t5_s 0 {vddl}
-vt4 t4_s 0 pwl(0 {vddl} 9u {vddl} 9.005u 0)
-vt3 t3_s 0 pwl(0 {vddl} 9u {vddl} 9.005u 0)
+vrange range_s 0 pwl(0 0 5.5u 0 5.505u {vddl} 19.5u {vddl} 19.505u 0 37.5u 0 37.505u {vddl})
+* codes 57, 9 from 5.5 us, 32 from 9 us, 57 from 19.5 us, 32 from 23 us and 9 from 37.5 us
+vt5 t5_s 0 pwl(0 {vddl} 5.5u {vddl} 5.505u 0 9u 0 9.005u {vddl} 37.5u {vddl} 37.505u 0)
+vt4 t4_s 0 pwl(0 {vddl} 5.5u {vddl} 5.505u 0 19.5u 0 19.505u {vddl} 23u {vddl} 23.005u 0)
+vt3 t3_s 0 pwl(0 {vddl} 9u {vddl} 9.005u 0 19.5u 0 19.505u {vddl} 23u {vddl} 23.005u 0 37.5u 0 37.505u {vddl})
 vt2 t2_s 0 0
 vt1 t1_s 0 0
-vt0 t0_s 0 pwl(0 {vddl} 9u {vddl} 9.005u 0)
+vt0 t0_s 0 pwl(0 {vddl} 9u {vddl} 9.005u 0 19.5u 0 19.505u {vddl} 23u {vddl} 23.005u 0 37.5u 0 37.505u {vddl})
 xdclk clk_s CLK VDDL 0 drive
 xdrst rst_s RST_N VDDL 0 drive
 xdwake wake_s WAKE VDDL 0 drive
@@ -41,10 +43,11 @@ xdut VDD VDDL 0 CLK RST_N WAKE RANGE_IN TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM
 * ready drives a logic input
 xready READY ready_load VDDL 0 drive
 
-* matched gauge, so that code 32 balances the legs
+* gauge without mismatch, so that code 32 gives equal leg currents, at its 11.5 kOhm end and
+* full strain, where the legs sit highest
 vma LEG_A gauge_a 0
 vmb LEG_B gauge_b 0
-xgauge gauge_a gauge_b 0 gauge r0=10k
+xgauge gauge_a gauge_b 0 gauge r0=11.5k strain=2.5e-4
 
 .control
 save i(vma) i(vmb) v(ready) v(wake) v(vddl) v(xdut.vddl_seq) v(xdut.xcore.xptat.e1) v(xdut.xcore.xptat.e2) v(xdut.xcore.vbe)

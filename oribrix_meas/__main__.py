@@ -46,6 +46,7 @@ def parser():
     command.add_argument("raw", help="transient raw file of the whole circuit")
     command.add_argument("--nominal", required=True,
                          help="leg current of each wake in amperes, comma separated, 0 where not judged")
+    command.add_argument("--applied", help="range:code captured by each wake, comma separated, such as 0:57,1:32")
     return main
 
 
@@ -59,6 +60,19 @@ def nominal_list(text):
     return values
 
 
+def settings_list(text):
+    settings = []
+    for part in text.split(","):
+        try:
+            value_range, code = (int(value) for value in part.split(":"))
+        except ValueError:
+            raise MeasError(f"--applied is not a list of range:code pairs: {text!r}") from None
+        if value_range not in (0, 1) or not 0 <= code < 64:
+            raise MeasError(f"--applied needs a range of 0 or 1 and a code of 0 to 63: {part!r}")
+        settings.append((value_range, code))
+    return settings
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
@@ -67,7 +81,8 @@ def main(argv=None):
         elif args.command == "weights":
             figures = dnl.from_transient(args.raw, args.b, args.a)[0]
         elif args.command == "top":
-            figures = top.from_file(args.raw, nominal_list(args.nominal))
+            settings = settings_list(args.applied) if args.applied is not None else None
+            figures = top.from_file(args.raw, nominal_list(args.nominal), settings)
         elif args.command == "imbalance":
             figures = imbalance.from_files(args.raws, args.a, args.b)
         else:
