@@ -29,6 +29,8 @@ def parser():
     command.add_argument("raw", help="transient raw file of the static codes")
     command.add_argument("--b", default="i(vmb)", help="leg B current vector")
     command.add_argument("--a", default="i(vma)", help="leg A current vector")
+    command.add_argument("--no-leg-a", action="store_true",
+                         help="the bench has no leg A: no LSB in percent and no reach, the LSB in nA")
 
     command = commands.add_parser("settle", help="settling time after enable")
     command.add_argument("raws", nargs="+", help="transient raw files")
@@ -65,7 +67,7 @@ def main(argv=None):
         if args.command == "span":
             figures = span.from_files(args.zero, args.full, args.a, args.b)
         elif args.command == "weights":
-            figures = dnl.from_transient(args.raw, args.b, args.a)[0]
+            figures = dnl.from_transient(args.raw, args.b, None if args.no_leg_a else args.a)[0]
         elif args.command == "top":
             figures = top.from_file(args.raw, nominal_list(args.nominal))
         elif args.command == "imbalance":

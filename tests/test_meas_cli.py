@@ -105,6 +105,15 @@ def test_weights_that_do_not_add_up():
     assert values["additivity_lsb"] == pytest.approx(2, rel=1e-5)
 
 
+def test_weights_without_leg_a():
+    values = figures("weights", CASES / "meas_weights.raw", "--b", "i(vlinear)", "--no-leg-a")
+    assert list(values) == ["dnl_max_lsb", "min_step_lsb", "lsb_na", "additivity_lsb"]
+    assert values["dnl_max_lsb"] == pytest.approx(1 + 0.5 * 63 / 61.5, rel=1e-5)
+    assert values["min_step_lsb"] == pytest.approx(-0.5 * 63 / 61.5, rel=1e-5)
+    assert values["lsb_na"] == pytest.approx(100 * 61.5 / 63, rel=1e-5)
+    assert values["additivity_lsb"] == pytest.approx(0, abs=1e-6)
+
+
 def test_weights_refuse_a_stopped_transient():
     assert "ends at" in fails("weights", CASES / "meas_weights_short.raw", "--b", "i(vlinear)", "--a", "i(vla)")
 

@@ -72,6 +72,21 @@ def test_leg_a_sets_the_percentages():
     assert figures["dnl_max_lsb"] == pytest.approx(0, abs=1e-9)
 
 
+def test_without_leg_a():
+    current = BOTTOM + UNIT * (CODES - 1.5 * (CODES >= 32))
+    figures = dnl(CODES, current)
+    with_leg_a = dnl(CODES, current, LEG_A)
+    assert list(figures) == ["dnl_max_lsb", "min_step_lsb", "lsb_na"]
+    assert figures["dnl_max_lsb"] == with_leg_a["dnl_max_lsb"]
+    assert figures["min_step_lsb"] == with_leg_a["min_step_lsb"]
+    assert figures["lsb_na"] == pytest.approx(1e9 * UNIT * 61.5 / 63, rel=1e-9)
+
+
+def test_without_leg_a_still_needs_a_rising_current():
+    with pytest.raises(MeasError, match="LSB is"):
+        dnl(CODES, dac(np.ones(63))[::-1])
+
+
 def rejected(codes=CODES, current=None, leg_a=LEG_A):
     return dnl(codes, dac(np.ones(63)) if current is None else current, leg_a)
 

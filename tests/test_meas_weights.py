@@ -10,11 +10,11 @@ BOTTOM = 96.8e-6
 BINARY = UNIT * 2.0 ** np.arange(6)
 
 
-def samples_of(weights, extra=None):
+def samples_of(weights, extra=None, leg_a=LEG_A):
     current = build_codes(BOTTOM, weights)
-    samples = {code: (float(current[code]), LEG_A) for code in SEQUENCE}
+    samples = {code: (float(current[code]), leg_a) for code in SEQUENCE}
     for code, offset in (extra or {}).items():
-        samples[code] = (samples[code][0] + offset, LEG_A)
+        samples[code] = (samples[code][0] + offset, leg_a)
     return samples
 
 
@@ -59,6 +59,26 @@ def test_short_msb_matches_the_code_loop():
         assert figures[name] == pytest.approx(value, abs=1e-9)
 
 
+def test_weights_without_leg_a():
+    weights = BINARY.copy()
+    weights[5] -= 1.5 * UNIT
+    figures, current, leg_a = from_weights(samples_of(weights, extra={63: UNIT}, leg_a=None))
+    with_leg_a, _, _ = from_weights(samples_of(weights, extra={63: UNIT}))
+    assert leg_a is None
+    assert list(figures) == ["dnl_max_lsb", "min_step_lsb", "lsb_na", "additivity_lsb"]
+    for name in ("dnl_max_lsb", "min_step_lsb", "additivity_lsb"):
+        assert figures[name] == with_leg_a[name]
+    assert figures["lsb_na"] == pytest.approx(1e9 * UNIT * 61.5 / 63, rel=1e-9)
+    assert current.size == 64
+
+
+def test_leg_a_missing_for_some_codes():
+    samples = samples_of(BINARY)
+    samples[4] = (samples[4][0], None)
+    with pytest.raises(MeasError, match="some codes"):
+        from_weights(samples)
+
+
 def test_weights_that_do_not_add_up():
     figures, _, _ = from_weights(samples_of(BINARY, extra={63: 2 * UNIT}))
     assert figures["additivity_lsb"] == pytest.approx(2, rel=1e-6)
@@ -85,6 +105,15 @@ def test_sampling_reads_each_code():
     for code, (leg_b, leg_a) in samples.items():
         assert leg_b == pytest.approx(BOTTOM + UNIT * code, rel=1e-12)
         assert leg_a == LEG_A
+
+
+def test_sampling_without_leg_a():
+    time, current, _ = staircase(14.5e-6)
+    samples = sample_codes(time, current)
+    assert list(samples) == list(SEQUENCE)
+    for code, (leg_b, leg_a) in samples.items():
+        assert leg_b == pytest.approx(BOTTOM + UNIT * code, rel=1e-12)
+        assert leg_a is None
 
 
 def test_sampling_refuses_a_stopped_transient():
