@@ -92,14 +92,14 @@ def span_error(run, out, corners):
     save(fig, out / "span_error.png")
 
 
-# dnl against code, every mismatch sample of the extracted array at tt
+# dnl against code, every mismatch sample of the extracted array alone at tt
 def dnl_plot(run, out, corners):
     fig, axes = figure()
     folders = sorted((run / "trim_dac" / "spec" / "dnl").glob("tt_range_0_sample_*"))
     if not folders:
         raise MeasError("no dnl samples of the extracted array at tt")
     for folder in folders:
-        _, current, _ = dnl.from_transient(needed(folder, "dnl.raw"))
+        _, current, _ = dnl.from_transient(needed(folder, "dnl.raw"), leg_a=None)
         lsb = (current[-1] - current[0]) / (dnl.CODES - 1)
         axes.plot(np.arange(1, dnl.CODES), np.diff(current) / lsb - 1, ".-", linewidth=0.6, markersize=2)
     axes.set_xlabel("code")
