@@ -17,7 +17,7 @@ cwire_lg LG VDD 0.3p
 rga LEG_A 0 10k
 rgb LEG_B 0 10k
 
-* each port held at the voltage that the dac gives it in the core at tt (dnl bench, code 0)
+* each port held at the voltage that the dac gives it in the core (dnl bench, tt, code 0, sample 1)
 vdref IDREF 0 dc {2.402 - 0.271*range_x} ac 1
 vfsd IFS_D 0 dc {3.242 + 0.035*range_x} ac 0
 
