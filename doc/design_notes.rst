@@ -195,6 +195,80 @@ A code change while awake is not an operating mode, because the sequencer applie
 only at a wake, so the bench now holds each code for 1.5 us in a 14.5 us transient and reads
 leg B 1.4 us into each.
 
+DAC linearity on the drawn array alone
+--------------------------------------
+
+The DAC's own configuration, signoff/trim_dac.toml, judges its DNL and monotonicity rows on
+bench/dac_array.sp, which holds the extracted array and nothing else. I_DREF on the gate line
+DG and the fast-start sink on IFS_D come from current sources with the output resistance and
+capacitance of the summing mirror's ports. The staircase reads the bit weights while DG
+settles after each code change, so DG must see the load that it sees in the core. The port
+adds only 4 to 5 fF and a few GOhm to the diode, and DG settles as in the core (see the
+comparison below). The switch gates are driven at 0 and VDD
+in both phases with 5 ns edges, in the staircase of bench/code_weights.spice. Leg B carries
+the legs' share of its current (24.2 or 96.8 uA) into 10 kOhm, the gauge's 10 pF and the
+lead's 0.2 pF, so LEG_B sits near 0.24 or 0.97 V. DUMP is grounded as in the core. The bench
+has no leg A, so the measure gives the LSB in nA and no reach, and the rows on LSB and reach
+stay with the whole core.
+
+The ports were measured on the schematic leaves at tt by bench/dref_port.sp, in
+``signoff sim bench/dref_port.toml dref_port --corner tt --at range=0,1 -j 2``. That deck
+holds the core without the DAC, with each port at the voltage that the DAC gives it in the
+core. The resistance is read from the port's admittance at 1 Hz and the capacitance at 1 MHz.
+The 30 fF and 1 TOhm that cshunt and rshunt add to every node are subtracted, because the
+array bench adds them to its own nodes again.
+
+=====================  =====  =========  =================  ==================
+Port                   Range  Current    Output resistance  Output capacitance
+=====================  =====  =========  =================  ==================
+I_DREF (DG)            low    825 nA     4.78 GOhm          3.9 fF
+I_DREF (DG)            high   3300 nA    1.95 GOhm          5.1 fF
+fast-start sink        low    52.3 nA    2.62 GOhm          0.40 fF
+fast-start sink        high   52.3 nA    2.36 GOhm          0.40 fF
+=====================  =====  =========  =================  ==================
+
+``signoff run signoff/trim_dac.toml -j 2`` ended SIGNOFF PASS, and LVS still caught
+trim_dac_msb_unit_in_bit4. The whole run took 159 s of CPU (user and system) and 83 s of wall
+time, of which its 60 simulations of the extracted array (three corners, two ranges, ten
+samples) took 80 s on two jobs. The LSB was 25.7 to 25.9 nA in the low range and 102.9 to
+103.4 nA in the high range.
+
+========  =====  ====================  ====================
+Corner    Range  Largest DNL           Smallest step
+========  =====  ====================  ====================
+tt        low    0.204 LSB, sample 1   0.796 LSB, sample 1
+tt        high   0.101 LSB, sample 8   0.920 LSB, sample 1
+ss_cold   low    0.219 LSB, sample 1   0.781 LSB, sample 1
+ss_cold   high   0.111 LSB, sample 8   0.912 LSB, sample 1
+ff_hot    low    0.188 LSB, sample 1   0.812 LSB, sample 1
+ff_hot    high   0.084 LSB, sample 8   0.925 LSB, sample 1
+========  =====  ====================  ====================
+
+Without mismatch the array bench and the whole-core bench agree at tt. The core
+(``signoff sim signoff/oribrix.toml dnl --corner tt --samples 0 --at range=0,1 -j 2``, its
+raw read again with ``--no-leg-a``) gave a DNL of 0.062 and 0.013 LSB, an LSB of 25.81 and
+103.19 nA and an additivity of 0.080 and 0.019 LSB in the low and high range. The array
+alone gave 0.062 and 0.013 LSB, 25.81 and 103.2 nA, and 0.080 and 0.019 LSB. Under mismatch a
+sample of a given number is a different array in the two decks. At tt in the low range the
+core gave 0.201 and 0.095 LSB in samples 1 and 2, the array alone 0.204 and 0.054 LSB. The
+CI run of 86391eb gave 0.30 LSB at worst for the whole core over the same 60 cases.
+
+The sources keep their tt values at every corner. The port deck gives I_DREF as 725 nA at
+ss_cold and 981 nA at ff_hot in the low range. With the corner's own port figures in the
+array bench (bench runs, samples 1 and 2), the worst low-range DNL went from 0.219 to
+0.242 LSB at ss_cold and from 0.188 to 0.162 LSB at ff_hot.
+
+Both benches hold each code for 1.5 us, and DG settles with a time constant of about 0.6 us
+at tt in the low range (read at 0.5, 1.0 and 1.4 us into code 32), so that reading is still
+short of its final value. Operating points of the same array and sources, one a code (a
+copy of the deck, bench runs), gave a DNL of 0.0003 LSB without
+mismatch at tt in the low range, against 0.062 LSB from the staircase. The staircase read the
+most significant weight 0.05 to 0.08 LSB low in the low range and 0.007 to 0.024 LSB low in
+the high range, at all three corners (bench runs, samples 1 and 2). This moves a sample's
+DNL either way, from 0.169 to 0.219 LSB at ss_cold in the low range (sample 1) and from 0.058
+to 0.047 LSB at tt in the high range (sample 2). The whole-core figures carry the same
+error, since their additivity is the same.
+
 DAC LSB below 0.1%
 ------------------
 
