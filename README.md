@@ -52,7 +52,7 @@ RANGE_IN and TRIM_IN are held in latches that close when WAKE rises, so a change
 | level_shifter | VDDL to VDD with both phases, held low while VDDL is absent | under 2 nA static |
 | seq_power | lv PMOS header that switches the sequencer's supply off in sleep, clamp to 0 V, 4 pF of MOS decoupling | 0.02 uA off at ff_hot (estimated from the header's width) |
 
-Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size beside the device, and the build netlists those schematics with xschem into build/xschem/. The drawings are the sources: the symbols beside them set the order of each subcircuit's ports. Repeated units (the DAC's units and diode, the legs' sections, the copies of I_REF and I_DREF, Q2) are xschem instance arrays, and each element netlists as its own instance so that it takes its own mismatch draw. doc/ptat_core.png is the PTAT core's sheet, rendered in batch by `make pictures` (xschem's SVG export and rsvg-convert from Debian's librsvg2-bin). trim_dac is also drawn, as a common-centroid array, by the Magic script layout/trim_dac.tcl, which `make layout` runs into build/layout/trim_dac.gds. The 32 diode units and the six groups share one centre in a 5 by 19 array with a ring of dummy units. The configuration signoff/trim_dac.toml holds its DRC, LVS and the DNL row on the extracted array alone, and in signoff/oribrix.toml every bench simulates the extracted array. doc/trim_dac_layout.png is rendered from the GDS by layout/render.py (`make pictures`).
+Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size beside the device, and the build netlists those schematics with xschem into build/xschem/. The drawings are the sources: the symbols beside them set the order of each subcircuit's ports. Repeated units (the DAC's units and diode, the legs' sections, the copies of I_REF and I_DREF, Q2) are xschem instance arrays, and each element netlists as its own instance so that it takes its own mismatch draw. doc/ptat_core.png is the PTAT core's sheet, rendered in batch by `make pictures` (xschem's SVG export and rsvg-convert from Debian's librsvg2-bin). trim_dac is also drawn, as a common-centroid array, by the Magic script layout/trim_dac.tcl, which `make layout` runs into build/layout/trim_dac.gds. The 32 diode units and the six groups share one centre in a 5 by 19 array with a ring of dummy units. The configuration signoff/trim_dac.toml holds its DRC, LVS and the DNL and monotonicity rows, which bench/dac_array.sp runs on the extracted array alone, fed by sources with the summing mirror's output impedance. In signoff/oribrix.toml every bench simulates the extracted array. doc/trim_dac_layout.png is rendered from the GDS by layout/render.py (`make pictures`).
 
 The SPICE levels above them are spice/ctat_gen.spice, spice/oribrix_core.spice and spice/oribrix.spice. rtl/wake_seq.sv is synthesised by Yosys to sg13g2_stdcell and written as SPICE, so the whole-circuit bench runs it at transistor level. spice/oribrix.spice also places the kit cells that stay on VDDL around the switched sequencer: seven latches for range and trim, two flip-flops that delay WAKE to the sequencer by two falling clock edges, and AND gates on EN and READY.
 
@@ -82,7 +82,7 @@ Every figure below is from `.ci/run` on a clean clone of revision 86391eb with a
 | Trim DAC monotonic under mismatch | step of 0 or more | 0.70 LSB smallest step | ss_cold, low range, sample 7 | extracted array, dnl | met |
 | Trim DAC LSB under mismatch | 0.09 to 0.11% | 0.100 to 0.105% | ss_cold and ff_hot, low range | extracted array, dnl | met |
 | Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.81% and +2.66% | ff_hot and ss_cold, low range | extracted array, dnl | met |
-| DNL on the DAC's own configuration | 0.75 LSB | 0.27 LSB | tt, low range, sample 7 | extracted array, signoff/trim_dac.toml | met on the array, listed open because the other leaves in its bench are schematics |
+| DNL on the DAC's own configuration | 0.75 LSB | 0.22 LSB (0.78 LSB smallest step) | ss_cold, low range, sample 1 | extracted array alone, signoff/trim_dac.toml, `signoff run` after the CI run (doc/design_notes.rst) | met |
 | Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.059% (after trim) | ss_cold, low range, sample 8 | transistors, trim | met |
 | Imbalance left by the code search at 27 C | 0.1% | 0.054% (after trim) | tt, low range, sample 8 | transistors, trim | met |
 | Settling to 0.1% after enable | 5 us | 4.21 us | ss_cold, low range (3.61 us tt, 3.34 us ff_hot) | transistors, wake | met |
@@ -99,7 +99,7 @@ Every figure below is from `.ci/run` on a clean clone of revision 86391eb with a
 | Sequencer bench (Icarus and around the model) and reset test | 0 failures, 0 unknown | 0 and 0 | RTL and netlist | logic and reset | met |
 | Routed sequencer: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798 ns, 0.125 ns | slow and fast Liberty, 5% derate | stock flow | met |
 
-doc/datasheet.md is the datasheet, with the electrical characteristics of this run and its main curves, which `make plots RUN=<folder of a signoff run>` draws. All four planted faults are caught: ptat_startup_gate_grounded (start-up), hot_copy_full_width (model span), wake_clear_needs_clock (sequencer bench) and trim_dac_msb_unit_in_bit4 (LVS of the drawn array). signoff reports the rows of signoff/oribrix.toml as "on the schematic", because every leaf but the trim DAC is a schematic. The CI run took 37.2 minutes on 8 cores, 28.3 of them in the rows of signoff/oribrix.toml and 7.2 in its faults. A CI run of fc33156, which changed only documents, the curves and the pending list, gave the same figures in 34.5 minutes (26.8 in the rows, 5.8 in the faults), and one of 454ff9a, whose whole-circuit deck takes its largest and smallest values in fewer lines, gave them again in 29.9 minutes (22.5 in the rows, 5.4 in the faults). The first two are more than the 30 minutes that CI aims at, and the third meets it with 9 s to spare. signoff/oribrix.toml ended SIGNOFF PASS and signoff/trim_dac.toml SIGNOFF OPEN, with the row listed in signoff/pending.
+doc/datasheet.md is the datasheet, with the electrical characteristics of this run and its main curves, which `make plots RUN=<folder of a signoff run>` draws. All four planted faults are caught: ptat_startup_gate_grounded (start-up), hot_copy_full_width (model span), wake_clear_needs_clock (sequencer bench) and trim_dac_msb_unit_in_bit4 (LVS of the drawn array). signoff reports the rows of signoff/oribrix.toml as "on the schematic", because every leaf but the trim DAC is a schematic. The CI run took 37.2 minutes on 8 cores, 28.3 of them in the rows of signoff/oribrix.toml and 7.2 in its faults. A CI run of fc33156, which changed only documents, the curves and the pending list, gave the same figures in 34.5 minutes (26.8 in the rows, 5.8 in the faults), and one of 454ff9a, whose whole-circuit deck takes its largest and smallest values in fewer lines, gave them again in 29.9 minutes (22.5 in the rows, 5.4 in the faults). The first two are more than the 30 minutes that CI aims at, and the third meets it with 9 s to spare. signoff/oribrix.toml ended SIGNOFF PASS and signoff/trim_dac.toml SIGNOFF OPEN, with the row listed in signoff/pending. Its bench then held the whole core. It now holds the drawn array alone, and `signoff run signoff/trim_dac.toml -j 2` ends SIGNOFF PASS.
 
 The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span, of the revision before cshunt was added). The signoff run of 4366e06 gave I_HOT as 387 nA at 125 C (tt, low range, 8.5 kOhm), and the CI run above gives 386 nA.
 
