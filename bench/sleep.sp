@@ -11,16 +11,15 @@ vddl VDDL 0 {vddl}
 * the bench's own logic, so that only the circuit's supply current is counted
 vddl_logic VDDL_LOGIC 0 {vddl}
 
-* high-range wake at 3 us; at 16 us wake falls and the last clock edge has passed
+* high-range wake at 3 us; at 13 us wake falls and the last clock edge has passed
 vclk clk_s 0 pwl(0 0 0.5u 0 0.505u {vddl} 1u {vddl} 1.005u 0 1.5u 0 1.505u {vddl} 2u {vddl} 2.005u 0
 + 2.5u 0 2.505u {vddl} 3u {vddl} 3.005u 0 3.5u 0 3.505u {vddl} 4u {vddl} 4.005u 0 4.5u 0 4.505u {vddl}
 + 5u {vddl} 5.005u 0 5.5u 0 5.505u {vddl} 6u {vddl} 6.005u 0 6.5u 0 6.505u {vddl} 7u {vddl} 7.005u 0
 + 7.5u 0 7.505u {vddl} 8u {vddl} 8.005u 0 8.5u 0 8.505u {vddl} 9u {vddl} 9.005u 0 9.5u 0 9.505u {vddl}
 + 10u {vddl} 10.005u 0 10.5u 0 10.505u {vddl} 11u {vddl} 11.005u 0 11.5u 0 11.505u {vddl} 12u {vddl} 12.005u 0
-+ 12.5u 0 12.505u {vddl} 13u {vddl} 13.005u 0 13.5u 0 13.505u {vddl} 14u {vddl} 14.005u 0 14.5u 0 14.505u {vddl}
-+ 15u {vddl} 15.005u 0 15.5u 0 15.505u {vddl} 16u {vddl} 16.005u 0)
++ 12.5u 0 12.505u {vddl} 13u {vddl} 13.005u 0)
 vrst rst_s 0 pwl(0 0 1u 0 1.005u {vddl})
-vwake wake_s 0 pwl(0 0 3u 0 3.005u {vddl} 16u {vddl} 16.005u 0)
+vwake wake_s 0 pwl(0 0 3u 0 3.005u {vddl} 13u {vddl} 13.005u 0)
 vrange range_s 0 {vddl}
 vt5 t5_s 0 {vddl}
 vlow low_s 0 0
@@ -41,10 +40,10 @@ xgauge LEG_A LEG_B 0 gauge r0=10k
 
 .control
 save i(vdd) i(vddl) v(ready)
-tran 20n 30u 0 100n
-meas tran ready_high find v(ready) at=15u
-meas tran i_vdd avg i(vdd) from=22u to=30u
-meas tran i_vddl avg i(vddl) from=22u to=30u
+tran 20n 27u
+meas tran ready_high find v(ready) at=12.9u
+meas tran i_vdd avg i(vdd) from=19u to=27u
+meas tran i_vddl avg i(vddl) from=19u to=27u
 let supply_ua = -(i_vdd + i_vddl) * 1e6
 print supply_ua
 .endc

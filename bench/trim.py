@@ -46,26 +46,21 @@ write weights.raw i(vma) i(vmb)
 SWEEPS = """trimmed imbalance over temperature
 {preamble}
 .control
-* each sweep starts at 27 C and steps outward, because a cold operating point found
-* from nothing can land the level shifters' latches in the wrong state
-* the cold half starts from the hot half's last solution, which saves a second gmin stepping
+* each dc analysis starts with gmin stepping, so one sweep a code covers the whole range,
+* from the hot end down in small steps, where every point converges from the last
 alterparam code_x = {code_pos}
 alterparam delta_x = {positive}
 reset
 save v(gauge_a) v(gauge_b)
-dc temp 27 125 14
-write trim_pos_hot.raw v(gauge_a) v(gauge_b)
-dc temp 27 -40 -8.375
-write trim_pos_cold.raw v(gauge_a) v(gauge_b)
+dc temp 125 -40 -5
+write trim_pos.raw v(gauge_a) v(gauge_b)
 
 alterparam code_x = {code_neg}
 alterparam delta_x = {negative}
 reset
 save v(gauge_a) v(gauge_b)
-dc temp 27 125 14
-write trim_neg_hot.raw v(gauge_a) v(gauge_b)
-dc temp 27 -40 -8.375
-write trim_neg_cold.raw v(gauge_a) v(gauge_b)
+dc temp 125 -40 -5
+write trim_neg.raw v(gauge_a) v(gauge_b)
 .endc
 .end
 """
@@ -85,17 +80,14 @@ def simulate(folder, name, text):
 
 
 def sweep(folder, name):
-    # the hot sweep from 27 C up and the cold one from 27 C down, with 27 C once
-    parts = []
-    for half in ("hot", "cold"):
-        plots = [plot for plot in raw.read(folder / f"trim_{name}_{half}.raw") if plot.scale == span.SWEEP]
-        if len(plots) != 1:
-            raise MeasError(f"trim_{name}_{half}.raw: {len(plots)} temperature sweeps, exactly one is needed")
-        parts.append([np.real(raw.vector(plots[0], vector)) for vector in (span.SWEEP, "v(gauge_a)", "v(gauge_b)")])
-    hot, cold = parts
-    temperature, leg_a, leg_b = (np.concatenate((h, c[1:])) for h, c in zip(hot, cold))
+    path = folder / f"trim_{name}.raw"
+    plots = [plot for plot in raw.read(path) if plot.scale == span.SWEEP]
+    if len(plots) != 1:
+        raise MeasError(f"{path.name}: {len(plots)} temperature sweeps, exactly one is needed")
+    temperature, leg_a, leg_b = (np.real(raw.vector(plots[0], vector))
+                                 for vector in (span.SWEEP, "v(gauge_a)", "v(gauge_b)"))
     if temperature.min() > LOW_C or temperature.max() < HIGH_C:
-        raise MeasError(f"trim_{name}: the sweeps cover {temperature.min():g} to {temperature.max():g} C, "
+        raise MeasError(f"{path.name}: the sweep covers {temperature.min():g} to {temperature.max():g} C, "
                         f"not {LOW_C:g} to {HIGH_C:g} C")
     return imbalance.imbalance_drift(temperature, leg_a, leg_b)
 

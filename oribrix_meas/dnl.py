@@ -6,7 +6,7 @@ CODES = 64
 BITS = 6
 
 # static codes of the weights transient, each held for STEP from START on and read SETTLE in
-SEQUENCE = (0, 1, 3, 7, 15, 31, 63, 32, 16)
+SEQUENCE = (0, 32, 48, 56, 60, 62, 63, 31, 15)
 START = 1e-6
 STEP = 4e-6
 SETTLE = 3.9e-6
@@ -89,13 +89,13 @@ def build_codes(zero, weights):
 
 
 def from_weights(samples):
-    # each bit's weight is the step as it turns on above the bits below it
-    needed = [(1 << bit) - 1 for bit in range(BITS + 1)]
-    missing = [code for code in needed if code not in samples]
+    # each bit's weight is the step as it turns on below the bits above it
+    path = [CODES - (1 << bit) for bit in range(BITS + 1)]
+    missing = [code for code in path if code not in samples]
     if missing:
         raise MeasError(f"codes {missing} are not sampled, the bit weights need them")
     zero = samples[0][0]
-    weights = np.array([samples[(2 << bit) - 1][0] - samples[(1 << bit) - 1][0] for bit in range(BITS)])
+    weights = np.array([samples[path[bit]][0] - samples[path[bit + 1]][0] for bit in range(BITS)])
     current = build_codes(zero, weights)
     references = [value[1] for value in samples.values()]
     if all(reference is None for reference in references):
@@ -108,7 +108,7 @@ def from_weights(samples):
 
     # codes off that path show whether the weights add up
     lsb = (current[-1] - current[0]) / (CODES - 1)
-    checks = [code for code in samples if code not in needed]
+    checks = [code for code in samples if code not in path]
     figures["additivity_lsb"] = max(
         (abs(samples[code][0] - current[code]) / lsb for code in checks), default=0.0)
     return figures, current, leg_a

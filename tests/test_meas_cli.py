@@ -100,10 +100,10 @@ def test_weights_short_msb():
 
 
 def test_weights_that_do_not_add_up():
-    # bit 4 steps by 18 units on the path, with bit 0 on, and by 16 alone at code 16
+    # bit 0 steps by 3 units on the path, with bit 4 on, and by 1 at code 15, with bit 4 off
     values = figures("weights", CASES / "meas_weights.raw", "--b", "i(vcoupled)", "--a", "i(vla)")
     codes = np.arange(64)
-    units = ((codes[:, None] >> np.arange(6)) & 1) @ np.array([1, 2, 4, 8, 18, 32])
+    units = ((codes[:, None] >> np.arange(6)) & 1) @ np.array([3, 2, 4, 8, 16, 32])
     lsb = 65 / 63
     assert values["dnl_max_lsb"] == pytest.approx(np.max(np.abs(np.diff(units) / lsb - 1)), rel=1e-5)
     assert values["additivity_lsb"] == pytest.approx(2 / lsb, rel=1e-5)

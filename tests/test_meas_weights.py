@@ -62,8 +62,8 @@ def test_short_msb_matches_the_code_loop():
 def test_weights_without_leg_a():
     weights = BINARY.copy()
     weights[5] -= 1.5 * UNIT
-    figures, current, leg_a = from_weights(samples_of(weights, extra={32: UNIT}, leg_a=None))
-    with_leg_a, _, _ = from_weights(samples_of(weights, extra={32: UNIT}))
+    figures, current, leg_a = from_weights(samples_of(weights, extra={31: UNIT}, leg_a=None))
+    with_leg_a, _, _ = from_weights(samples_of(weights, extra={31: UNIT}))
     assert leg_a is None
     assert list(figures) == ["dnl_max_lsb", "min_step_lsb", "lsb_na", "additivity_lsb"]
     for name in ("dnl_max_lsb", "min_step_lsb", "additivity_lsb"):
@@ -74,30 +74,30 @@ def test_weights_without_leg_a():
 
 def test_leg_a_missing_for_some_codes():
     samples = samples_of(BINARY)
-    samples[7] = (samples[7][0], None)
+    samples[56] = (samples[56][0], None)
     with pytest.raises(MeasError, match="some codes"):
         from_weights(samples)
 
 
 def test_weights_that_do_not_add_up():
-    figures, _, _ = from_weights(samples_of(BINARY, extra={32: 2 * UNIT}))
+    figures, _, _ = from_weights(samples_of(BINARY, extra={31: 2 * UNIT}))
     assert figures["additivity_lsb"] == pytest.approx(2, rel=1e-6)
-    figures, _, _ = from_weights(samples_of(BINARY, extra={16: -2 * UNIT}))
+    figures, _, _ = from_weights(samples_of(BINARY, extra={15: -2 * UNIT}))
     assert figures["additivity_lsb"] == pytest.approx(2, rel=1e-6)
 
 
 def test_weights_are_steps_of_the_bit_path():
-    # a bit 4 that gives 2 units more once bit 0 is on: its step on the path holds them
+    # a bit 0 that gives 2 units more while bit 4 is on: its step on the path holds them
     samples = samples_of(BINARY, extra={31: 2 * UNIT, 63: 2 * UNIT})
     figures, current, _ = from_weights(samples)
-    assert current[16] - current[0] == pytest.approx(18 * UNIT, rel=1e-9)
+    assert current[1] - current[0] == pytest.approx(3 * UNIT, rel=1e-9)
     assert figures["additivity_lsb"] == pytest.approx(2 * 63 / 65, rel=1e-6)
 
 
 def test_missing_bit():
     samples = samples_of(BINARY)
-    del samples[7]
-    with pytest.raises(MeasError, match=r"\[7\]"):
+    del samples[56]
+    with pytest.raises(MeasError, match=r"\[56\]"):
         from_weights(samples)
 
 
