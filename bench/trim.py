@@ -13,6 +13,7 @@ from oribrix_meas import MeasError, dnl, imbalance, raw, span  # noqa: E402
 DELTAS = {"pos": 0.024, "neg": -0.024}
 LOW_C, HIGH_C = -40.0, 125.0
 SEARCH_SEQUENCE = dnl.SEQUENCE[:dnl.SEQUENCE.index(63) + 1]
+LOGIC = [f"v(xdut.t{bit})" for bit in range(6)]
 
 PREAMBLE = """.include {header}
 .include {netlist}
@@ -39,28 +40,34 @@ save i(vma) i(vmb)
 * the search needs only the bit weights, so the staircase stops at code 63
 tran 10n {stop:g}u 0 250n
 write weights.raw i(vma) i(vmb)
+wrnodev weights.ic
 .endc
 .end
 """
 
 SWEEPS = """trimmed imbalance over temperature
 {preamble}
+.include nodes.spice
 .control
-* each dc analysis starts with gmin stepping, so one sweep a code covers the whole range,
-* from the hot end down in small steps, where every point converges from the last
+* each sweep starts at 27 C from the weights run's last solution, given as nodesets, which
+* spares it the gmin stepping of an operating point found from nothing, and steps outward
 alterparam code_x = {code_pos}
 alterparam delta_x = {positive}
 reset
-save v(gauge_a) v(gauge_b)
-dc temp 125 -40 -5
-write trim_pos.raw v(gauge_a) v(gauge_b)
+save v(gauge_a) v(gauge_b) {logic}
+dc temp 27 125 7
+write trim_pos_hot.raw v(gauge_a) v(gauge_b) {logic}
+dc temp 27 -40 -6.7
+write trim_pos_cold.raw v(gauge_a) v(gauge_b) {logic}
 
 alterparam code_x = {code_neg}
 alterparam delta_x = {negative}
 reset
-save v(gauge_a) v(gauge_b)
-dc temp 125 -40 -5
-write trim_neg.raw v(gauge_a) v(gauge_b)
+save v(gauge_a) v(gauge_b) {logic}
+dc temp 27 125 7
+write trim_neg_hot.raw v(gauge_a) v(gauge_b) {logic}
+dc temp 27 -40 -6.7
+write trim_neg_cold.raw v(gauge_a) v(gauge_b) {logic}
 .endc
 .end
 """
@@ -79,15 +86,35 @@ def simulate(folder, name, text):
         raise MeasError(f"ngspice found no operating point in {deck.name}, see {name}.log")
 
 
-def sweep(folder, name):
-    path = folder / f"trim_{name}.raw"
-    plots = [plot for plot in raw.read(path) if plot.scale == span.SWEEP]
-    if len(plots) != 1:
-        raise MeasError(f"{path.name}: {len(plots)} temperature sweeps, exactly one is needed")
-    temperature, leg_a, leg_b = (np.real(raw.vector(plots[0], vector))
-                                 for vector in (span.SWEEP, "v(gauge_a)", "v(gauge_b)"))
-    if temperature.min() > LOW_C or temperature.max() < HIGH_C:
-        raise MeasError(f"{path.name}: the sweep covers {temperature.min():g} to {temperature.max():g} C, "
+def nodesets(folder):
+    path = folder / "weights.ic"
+    if not path.exists():
+        raise MeasError(f"{path.name} was not written")
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in path.read_text().splitlines()
+             if line.startswith(".ic ")]
+    if not lines:
+        raise MeasError(f"{path.name} holds no node voltage")
+    (folder / "nodes.spice").write_text("\n".join(lines) + "\n")
+
+
+def sweep(folder, name, code, vdd):
+    # the hot sweep from 27 C up and the cold one from 27 C down, with 27 C once
+    parts = []
+    for half in ("hot", "cold"):
+        plots = [plot for plot in raw.read(folder / f"trim_{name}_{half}.raw") if plot.scale == span.SWEEP]
+        if len(plots) != 1:
+            raise MeasError(f"trim_{name}_{half}.raw: {len(plots)} temperature sweeps, exactly one is needed")
+
+        # a level shifter latched against its input would trim with another code
+        for bit, vector in enumerate(LOGIC):
+            level = np.real(raw.vector(plots[0], vector))
+            if np.any(level < 0.9 * vdd) if (code >> bit) & 1 else np.any(level > 0.1 * vdd):
+                raise MeasError(f"trim_{name}_{half}.raw: trim bit {bit} is not at the level of code {code}")
+        parts.append([np.real(raw.vector(plots[0], vector)) for vector in (span.SWEEP, "v(gauge_a)", "v(gauge_b)")])
+    hot, cold = parts
+    temperature, leg_a, leg_b = (np.concatenate((h, c[1:])) for h, c in zip(hot, cold))
+    if temperature.min() > LOW_C + 1e-6 or temperature.max() < HIGH_C - 1e-6:
+        raise MeasError(f"trim_{name}: the sweeps cover {temperature.min():g} to {temperature.max():g} C, "
                         f"not {LOW_C:g} to {HIGH_C:g} C")
     return imbalance.imbalance_drift(temperature, leg_a, leg_b)
 
@@ -102,15 +129,18 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     value_range = int(float(os.environ["SIGNOFF_RANGE"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
     preamble = PREAMBLE.format(header=header, netlist=netlist, root=ROOT, range=value_range)
     try:
         stop = dnl.START + dnl.STEP * len(SEARCH_SEQUENCE)
         simulate(folder, "weights", WEIGHTS.format(preamble=preamble, stop=stop * 1e6))
         _, current, leg_a = dnl.from_transient(folder / "weights.raw", sequence=SEARCH_SEQUENCE)
         codes = {name: best_code(current, leg_a, delta) for name, delta in DELTAS.items()}
+        nodesets(folder)
         simulate(folder, "sweeps", SWEEPS.format(preamble=preamble, code_pos=codes["pos"], code_neg=codes["neg"],
-                                                 positive=DELTAS["pos"], negative=DELTAS["neg"]))
-        each = [sweep(folder, name) for name in DELTAS]
+                                                 positive=DELTAS["pos"], negative=DELTAS["neg"],
+                                                 logic=" ".join(LOGIC)))
+        each = [sweep(folder, name, codes[name], vdd) for name in DELTAS]
         figures = {key: max(result[key] for result in each) for key in each[0]}
     except MeasError as exc:
         print(f"trim: {exc}", file=sys.stderr)
