@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import MeasError, real_values
+from . import MeasError, real_values, settle
 
 TNOM_C = 27.0
 KELVIN = 273.15
@@ -12,25 +12,31 @@ POLES = 4
 
 # the fit of the typical corner, as the defaults of model/oribrix.va
 DEFAULTS = {
-    "area_ratio": 8.0, "rp": 25.85e3, "rp_tc1": 1.747e-05, "rp_tc2": 2.99e-07, "vbe0": 0.6848,
-    "vgap": 0.9831, "eta": 3.007, "rc": 274.4e3, "rc_tc1": 0.0001699, "rc_tc2": 4.189e-07, "hot_p": 0.5013,
-    "hot_c": 0.4974, "hot_knee": 7.962e-09, "sum_p": 1.0, "sum_c": 0.9998, "sum_hot": 0.3391,
-    "gain_low": 5.476, "gain_high": 21.91, "gain_tc1_low": -1.211e-05, "gain_tc2_low": 5.369e-08,
-    "gain_tc1_high": -1.21e-05, "gain_tc2_high": 5.249e-08, "ratio_low": 0.9684, "ratio_high": 0.9684,
-    "ratio_tc1_low": -1.924e-06, "ratio_tc1_high": -1.928e-06, "gout_low": 0.0001305, "gout_high": 0.0001197,
-    "bit0_low": 0.00103, "bit0_tc_low": 6.823e-05, "bit0_high": 0.001029, "bit0_tc_high": 6.675e-05,
-    "bit1_low": 0.00206, "bit1_tc_low": 6.768e-05, "bit1_high": 0.002059, "bit1_tc_high": 6.655e-05,
-    "bit2_low": 0.00412, "bit2_tc_low": 6.739e-05, "bit2_high": 0.004117, "bit2_tc_high": 6.641e-05,
-    "bit3_low": 0.008239, "bit3_tc_low": 6.722e-05, "bit3_high": 0.008235, "bit3_tc_high": 6.63e-05,
-    "bit4_low": 0.01648, "bit4_tc_low": 6.711e-05, "bit4_high": 0.01647, "bit4_tc_high": 6.618e-05,
-    "bit5_low": 0.03296, "bit5_tc_low": 6.702e-05, "bit5_high": 0.03294, "bit5_tc_high": 6.603e-05,
-    "leg_delay": 8.188e-07, "leg_tau": 2.063e-07, "leg_c1": 1.495, "leg_c2": -2.679, "leg_c3": 3.286,
-    "leg_c4": -1.102, "dac_delay": 2.055e-06, "dac_tau": 1.987e-07, "dac_c1": 2.91, "dac_c2": -3.292,
-    "dac_c3": 2.012, "dac_c4": -0.6293,
+    "area_ratio": 8.0, "rp": 25.86e3, "rp_tc1": 1.722e-05, "rp_tc2": 2.915e-07, "vbe0": 0.6848,
+    "vgap": 0.983, "eta": 3.006, "rc": 274.4e3, "rc_tc1": 0.0001697, "rc_tc2": 4.115e-07, "hot_p": 0.5009,
+    "hot_c": 0.4969, "hot_knee": 5.024e-09, "sum_p": 1.0, "sum_c": 0.9999, "sum_hot": 0.34,
+    "gain_low": 5.477, "gain_high": 21.91, "gain_tc1_low": -1.224e-05, "gain_tc2_low": 4.699e-08,
+    "gain_tc1_high": -1.223e-05, "gain_tc2_high": 4.6e-08, "ratio_low": 0.9684, "ratio_high": 0.9684,
+    "ratio_tc1_low": -1.934e-06, "ratio_tc1_high": -1.928e-06, "gout_low": 0.0001305, "gout_high": 0.0001197,
+    "bit0_low": 0.001031, "bit0_tc_low": 6.593e-05, "bit0_high": 0.00103, "bit0_tc_high": 6.517e-05,
+    "bit1_low": 0.002062, "bit1_tc_low": 6.594e-05, "bit1_high": 0.002059, "bit1_tc_high": 6.517e-05,
+    "bit2_low": 0.004123, "bit2_tc_low": 6.594e-05, "bit2_high": 0.004119, "bit2_tc_high": 6.517e-05,
+    "bit3_low": 0.008246, "bit3_tc_low": 6.594e-05, "bit3_high": 0.008237, "bit3_tc_high": 6.516e-05,
+    "bit4_low": 0.01649, "bit4_tc_low": 6.594e-05, "bit4_high": 0.01647, "bit4_tc_high": 6.514e-05,
+    "bit5_low": 0.03298, "bit5_tc_low": 6.594e-05, "bit5_high": 0.03295, "bit5_tc_high": 6.51e-05,
+    "leg_delay_low": 8.093e-07, "leg_tau_low": 1.676e-07, "leg_c1_low": 1.555, "leg_c2_low": -2.701,
+    "leg_c3_low": 3.013, "leg_c4_low": -0.867, "dac_delay_low": 2.028e-06, "dac_tau_low": 3.239e-07,
+    "dac_c1_low": 2.882, "dac_c2_low": -3.163, "dac_c3_low": 1.761, "dac_c4_low": -0.48,
+    "leg_delay_high": 7.728e-07, "leg_tau_high": 1.295e-07, "leg_c1_high": 2.38, "leg_c2_high": -4.148,
+    "leg_c3_high": 3.842, "leg_c4_high": -1.075, "dac_delay_high": 1.293e-06, "dac_tau_high": 3.437e-07,
+    "dac_c1_high": -0.7535, "dac_c2_high": 2.994, "dac_c3_high": -1.618, "dac_c4_high": 0.377,
 }
 
 # a fit whose scaled basis is worse conditioned than this counts as not converged
 CONDITION_LIMIT = 1e12
+
+# two temperatures closer than this are the same point
+SAME_TEMPERATURE = 1e-6
 
 
 def kelvin(temperature):
@@ -290,6 +296,38 @@ def fit_static(core, ranges):
     return params
 
 
+# fit and check points
+
+def points_at(data, temperatures, name):
+    # every vector of a sweep at the given temperatures, each found exactly once
+    if "temperature" not in data:
+        raise MeasError(f"{name} has no temperature vector")
+    grid = real_values(f"{name}: temperature", data["temperature"])
+    wanted = real_values(f"{name}: wanted temperatures", temperatures)
+    index = []
+    for point in wanted:
+        hits = np.flatnonzero(np.abs(grid - point) < SAME_TEMPERATURE)
+        if hits.size != 1:
+            raise MeasError(f"{name} has {hits.size} points at {point:g} C, exactly one is needed")
+        index.append(hits[0])
+    picked = dict(data)
+    for key, values in data.items():
+        if isinstance(values, np.ndarray) and values.shape == grid.shape:
+            picked[key] = values[index]
+    return picked
+
+
+def fit_gap(fit, check):
+    # nearest approach of a check temperature to a fit temperature
+    fit = real_values("fit temperatures", fit)
+    check = real_values("check temperatures", check)
+    distance = np.abs(check[:, None] - fit[None, :])
+    nearest = np.unravel_index(np.argmin(distance), distance.shape)
+    if distance[nearest] < SAME_TEMPERATURE:
+        raise MeasError(f"check temperature {check[nearest[0]]:g} C is a fit temperature")
+    return float(distance[nearest])
+
+
 def worst_error_pct(model, reference):
     model = real_values("model current", model)
     reference = positive("reference current", reference, minimum=1)
@@ -364,7 +402,7 @@ def nelder_mead(function, start, spread=0.3, tolerance=1e-9, iterations=3000):
     raise MeasError(f"the wake fit does not converge in {iterations} iterations")
 
 
-def fit_wake(time, response, enable, end, step=10e-9, poles=POLES):
+def fit_wake(time, response, enable, end, band=settle.BAND, step=10e-9, poles=POLES):
     time = real_values("time", time, minimum=10)
     response = real_values("wake response", response, minimum=10)
     same_length(("time", time), ("wake response", response))
@@ -383,10 +421,15 @@ def fit_wake(time, response, enable, end, step=10e-9, poles=POLES):
     if rising.size == 0 or settled.size == 0:
         raise MeasError("the wake response never reaches 90% of its final value")
     first, rise = since[rising[0]], max(since[settled[0]] - since[rising[0]], step)
+    goal = settle.settle_time(since, target, 0.0, since[-1], band)
 
+    # the settling time into the band is held as well, because the least-squares fit of these
+    # poles misses it by up to 0.7 us. A miss of 10 ns weighs as much as a residual of 0.1% rms.
     def cost(point):
         states = chain_states(since, point[0] * 1e-6, np.exp(point[1]), poles)
-        return float(np.mean((states @ chain_weights(states, target) - target) ** 2))
+        fitted = states @ chain_weights(states, target)
+        miss = settle.settle_time(since, fitted, 0.0, since[-1], band) - goal
+        return float(np.mean((fitted - target) ** 2)) + (1e-3 * miss / 10e-9) ** 2
 
     # a few starts, because the dead time and the poles trade against each other
     best = None
@@ -399,21 +442,40 @@ def fit_wake(time, response, enable, end, step=10e-9, poles=POLES):
     delay, tau = point[0] * 1e-6, float(np.exp(point[1]))
     if delay < 0:
         raise MeasError(f"the wake fit gives a negative dead time ({delay:g} s)")
-    weights = chain_weights(chain_states(since, delay, tau, poles), target)
-    return {"delay": delay, "tau": tau, "weights": weights, "rms": float(np.sqrt(value))}
+    states = chain_states(since, delay, tau, poles)
+    weights = chain_weights(states, target)
+    fitted = states @ weights
+    return {"delay": delay, "tau": tau, "weights": weights, "rms": float(np.sqrt(np.mean((fitted - target) ** 2))),
+            "settle_miss": settle.settle_time(since, fitted, 0.0, since[-1], band) - goal}
 
 
-def wake_params(line, fit):
-    params = {f"{line}_delay": float(fit["delay"]), f"{line}_tau": float(fit["tau"])}
+def wake_params(line, value_range, fit):
+    name = range_name(value_range)
+    params = {f"{line}_delay_{name}": float(fit["delay"]), f"{line}_tau_{name}": float(fit["tau"])}
     for index, weight in enumerate(fit["weights"], start=1):
-        params[f"{line}_c{index}"] = float(weight)
+        params[f"{line}_c{index}_{name}"] = float(weight)
     return params
 
 
-def wake_response(params, line, time_since):
-    states = chain_states(time_since, params[f"{line}_delay"], params[f"{line}_tau"])
-    weights = np.array([params[f"{line}_c{index}"] for index in range(1, POLES + 1)])
+def wake_response(params, line, value_range, time_since):
+    name = range_name(value_range)
+    states = chain_states(time_since, params[f"{line}_delay_{name}"], params[f"{line}_tau_{name}"])
+    weights = np.array([params[f"{line}_c{index}_{name}"] for index in range(1, POLES + 1)])
     return states @ weights / np.sum(weights)
+
+
+def settle_time(wake, enable, end):
+    # the later of the two legs to settle, from (time, leg A, leg B)
+    if len(wake) != 3:
+        raise MeasError(f"a wake is time, leg A and leg B, not {len(wake)} vectors")
+    time, leg_a, leg_b = wake
+    return max(settle.settle_time(time, leg, enable, end) for leg in (leg_a, leg_b))
+
+
+def settle_error(transistors, model, enable, end):
+    reference = settle_time(transistors, enable, end)
+    modelled = settle_time(model, enable, end)
+    return {"error": abs(modelled - reference), "transistors": reference, "model": modelled}
 
 
 def model_card(params, name="oribrix_model"):

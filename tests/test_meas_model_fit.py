@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from oribrix_meas import MeasError, model_fit, raw
+from oribrix_meas.settle import settle_time
 
 ROOT = Path(__file__).resolve().parents[1]
 FIT_TEMPERATURES = np.concatenate((np.arange(27.0, 126.0, 14.0), 27 - 16.75 * np.arange(1, 5)))
@@ -95,11 +96,11 @@ def test_bit_tc_keeps_its_sign():
 
 def test_wake_fit_recovers_dead_time_and_poles():
     params = dict(model_fit.DEFAULTS)
-    params.update({"leg_delay": 0.9e-6, "leg_tau": 0.15e-6,
-                   "leg_c1": 0.6, "leg_c2": 0.9, "leg_c3": -0.3, "leg_c4": -0.2})
+    params.update({"leg_delay_high": 0.9e-6, "leg_tau_high": 0.15e-6,
+                   "leg_c1_high": 0.6, "leg_c2_high": 0.9, "leg_c3_high": -0.3, "leg_c4_high": -0.2})
     time = np.linspace(0, 21e-6, 4201)
     enable = 1e-6
-    response = 25e-6 * model_fit.wake_response(params, "leg", time - enable)
+    response = 25e-6 * model_fit.wake_response(params, "leg", 1, time - enable)
     assert np.max(response) > 25e-6 * 1.02
     fit = model_fit.fit_wake(time, response, enable, 21e-6)
     assert fit["delay"] == pytest.approx(0.9e-6, rel=0.01)
@@ -211,8 +212,114 @@ def test_compiled_model_matches_its_twin(tmp_path):
     assert np.interp(24.9e-6, time, leg_b) == pytest.approx(next_b, rel=1e-3)
     assert np.interp(15e-6, time, leg_a) < 1e-3 * held_a
 
-    # the wake follows the dead time and poles of the twin
-    since = np.linspace(0, 9e-6, 901)
-    expected = held_a * model_fit.wake_response(model_fit.DEFAULTS, "leg", since)
+    # the wake follows the dead time and poles of the twin. The model's gate is smoothed over
+    # 5 ns, so the first 10 ns after the dead time are left out of the comparison.
+    since = np.linspace(0, 9e-6, 9001)
+    expected = held_a * model_fit.wake_response(model_fit.DEFAULTS, "leg", 1, since)
     compiled = np.interp(1e-6 + 2.5e-9 + since, time, leg_a)
-    assert np.max(np.abs(compiled - expected)) < 0.02 * held_a
+    after = since > model_fit.DEFAULTS["leg_delay_high"] + 10e-9
+    assert np.max(np.abs(compiled - expected)[after]) < 0.02 * held_a
+    assert settle_time(since, compiled, 0.0, since[-1]) == pytest.approx(settle_time(since, expected, 0.0, since[-1]),
+                                                                         abs=10e-9)
+
+
+def test_points_at_picks_each_temperature():
+    data = {"temperature": np.array([27.0, 34.5, 42.0, 19.5]), "leg_a": np.array([1.0, 2.0, 3.0, 4.0]),
+            "code": 9}
+    picked = model_fit.points_at(data, [42.0, 19.5 + 1e-9], "sweep")
+    assert list(picked["leg_a"]) == [3.0, 4.0]
+    assert list(picked["temperature"]) == [42.0, 19.5]
+    assert picked["code"] == 9
+
+
+def test_points_at_fails_on_missing_or_repeated_points():
+    data = {"temperature": np.array([27.0, 34.5, 34.5, 42.0]), "leg_a": np.ones(4)}
+    with pytest.raises(MeasError, match="0 points at 40 C"):
+        model_fit.points_at(data, [40.0], "sweep")
+    with pytest.raises(MeasError, match="2 points at 34.5 C"):
+        model_fit.points_at(data, [34.5], "sweep")
+    with pytest.raises(MeasError, match="no temperature"):
+        model_fit.points_at({"leg_a": np.ones(4)}, [27.0], "sweep")
+    with pytest.raises(MeasError, match="not finite"):
+        model_fit.points_at({"temperature": np.array([27.0, np.nan])}, [27.0], "sweep")
+
+
+def test_fit_gap():
+    assert model_fit.fit_gap([27.0, 41.0, 125.0], [34.0, 120.0, -40.0]) == pytest.approx(5.0)
+    with pytest.raises(MeasError, match="check temperature 41 C is a fit temperature"):
+        model_fit.fit_gap([27.0, 41.0], [34.0, 41.0 + 1e-8])
+    with pytest.raises(MeasError, match="check temperatures has 0 points"):
+        model_fit.fit_gap([27.0], [])
+
+
+def test_bench_checks_no_fit_temperature():
+    import sys
+    sys.path.insert(0, str(ROOT / "bench"))
+    try:
+        import model
+    finally:
+        sys.path.remove(str(ROOT / "bench"))
+    assert model_fit.fit_gap(model.FIT_TEMPERATURES, model.CHECK_TEMPERATURES) > 7
+    assert min(model.CHECK_TEMPERATURES) == pytest.approx(-40.0)
+    assert max(model.CHECK_TEMPERATURES) == pytest.approx(125.0)
+
+
+def wake(tau_a, tau_b, end=21e-6):
+    time = np.linspace(0, end, 21001)
+    enable = 1e-6
+    since = np.clip(time - enable, 0, None)
+    return time, 25e-6 * (1 - np.exp(-since / tau_a)), 25.7e-6 * (1 - np.exp(-since / tau_b))
+
+
+def test_settle_error_known_answer():
+    tau = 0.4e-6
+    result = model_fit.settle_error(wake(tau, tau), wake(tau, 2 * tau), 1e-6, 21e-6)
+    assert result["transistors"] == pytest.approx(tau * np.log(1e3), rel=1e-3)
+    assert result["model"] == pytest.approx(2 * tau * np.log(1e3), rel=1e-3)
+    assert result["error"] == pytest.approx(tau * np.log(1e3), rel=1e-3)
+
+
+def test_settle_error_is_the_same_either_way():
+    tau = 0.4e-6
+    slow, fast = wake(tau, 1.5 * tau), wake(tau, tau)
+    ahead = model_fit.settle_error(slow, fast, 1e-6, 21e-6)
+    behind = model_fit.settle_error(fast, slow, 1e-6, 21e-6)
+    assert ahead["error"] == pytest.approx(0.5 * tau * np.log(1e3), rel=1e-3)
+    assert behind["error"] == pytest.approx(ahead["error"], rel=1e-9)
+    assert ahead["model"] < ahead["transistors"]
+
+
+def test_settle_error_fails_on_bad_wakes():
+    good = wake(0.4e-6, 0.4e-6)
+    with pytest.raises(MeasError, match="not 2 vectors"):
+        model_fit.settle_error(good, good[:2], 1e-6, 21e-6)
+    with pytest.raises(MeasError, match="beyond the data"):
+        model_fit.settle_error(good, wake(0.4e-6, 0.4e-6, end=12e-6), 1e-6, 21e-6)
+    time, leg_a, leg_b = good
+    with pytest.raises(MeasError, match="not finite"):
+        model_fit.settle_error((time, np.where(time > 5e-6, np.nan, leg_a), leg_b), good, 1e-6, 21e-6)
+
+
+def test_wake_fit_holds_the_settling_time():
+    # a fast start, a slewed ramp and an overshoot, which four equal poles cannot follow closely
+    time = np.linspace(0, 11e-6, 2201)
+    since = np.clip(time - 1e-6 - 0.77e-6, 0, None)
+    ramp = np.clip(since / 0.9e-6, 0, 1)
+    decay = np.exp(-np.clip(since - 0.9e-6, 0, None) / 0.12e-6)
+    response = 25e-6 * ((1 - np.exp(-since / 30e-9)) * (0.67 + 0.41 * ramp) - 0.08 * (1 - decay))
+    fit = model_fit.fit_wake(time, response, 1e-6, 11e-6)
+    target = settle_time(time, response, 1e-6, 11e-6)
+    assert 1.5e-6 < target < 2.5e-6
+    assert fit["rms"] > 2e-3
+    assert abs(fit["settle_miss"]) < 20e-9
+
+
+def test_wake_params_are_named_by_range():
+    fit = {"delay": 1e-6, "tau": 0.2e-6, "weights": [0.4, 0.3, 0.2, 0.1]}
+    params = model_fit.wake_params("dac", 0, fit)
+    assert params["dac_delay_low"] == 1e-6
+    assert params["dac_c4_low"] == 0.1
+    assert set(params) <= set(model_fit.DEFAULTS)
+    assert "leg_tau_high" in model_fit.wake_params("leg", 1, fit)
+    with pytest.raises(MeasError, match="neither 0 nor 1"):
+        model_fit.wake_params("leg", 2, fit)
