@@ -15,38 +15,38 @@ module oribrix_va(VDD, VDDL, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, 
 
     // ptat core
     parameter real area_ratio = 8.0 from (1:inf);
-    parameter real rp = 25.85e3 from (0:inf);
-    parameter real rp_tc1 = 1.747e-05;
-    parameter real rp_tc2 = 2.99e-07;
+    parameter real rp = 25.86e3 from (0:inf);
+    parameter real rp_tc1 = 1.722e-05;
+    parameter real rp_tc2 = 2.915e-07;
 
     // ctat generator
     parameter real vbe0 = 0.6848 from (0:inf);
-    parameter real vgap = 0.9831 from (0:inf);
-    parameter real eta = 3.007;
+    parameter real vgap = 0.983 from (0:inf);
+    parameter real eta = 3.006;
     parameter real rc = 274.4e3 from (0:inf);
-    parameter real rc_tc1 = 0.0001699;
-    parameter real rc_tc2 = 4.189e-07;
+    parameter real rc_tc1 = 0.0001697;
+    parameter real rc_tc2 = 4.115e-07;
 
     // hot-end rectifier
-    parameter real hot_p = 0.5013 from [0:inf);
-    parameter real hot_c = 0.4974 from [0:inf);
-    parameter real hot_knee = 7.962e-09 from (0:inf);
+    parameter real hot_p = 0.5009 from [0:inf);
+    parameter real hot_c = 0.4969 from [0:inf);
+    parameter real hot_knee = 5.024e-09 from (0:inf);
 
     // summing node
     parameter real sum_p = 1.0;
-    parameter real sum_c = 0.9998;
-    parameter real sum_hot = 0.3391;
+    parameter real sum_c = 0.9999;
+    parameter real sum_hot = 0.34;
 
     // legs in the low and high range
-    parameter real gain_low = 5.476 from (0:inf);
+    parameter real gain_low = 5.477 from (0:inf);
     parameter real gain_high = 21.91 from (0:inf);
-    parameter real gain_tc1_low = -1.211e-05;
-    parameter real gain_tc2_low = 5.369e-08;
-    parameter real gain_tc1_high = -1.21e-05;
-    parameter real gain_tc2_high = 5.249e-08;
+    parameter real gain_tc1_low = -1.224e-05;
+    parameter real gain_tc2_low = 4.699e-08;
+    parameter real gain_tc1_high = -1.223e-05;
+    parameter real gain_tc2_high = 4.6e-08;
     parameter real ratio_low = 0.9684 from (0:inf);
     parameter real ratio_high = 0.9684 from (0:inf);
-    parameter real ratio_tc1_low = -1.924e-06;
+    parameter real ratio_tc1_low = -1.934e-06;
     parameter real ratio_tc1_high = -1.928e-06;
     parameter real gout_low = 0.0001305;
     parameter real gout_high = 0.0001197;
@@ -54,30 +54,30 @@ module oribrix_va(VDD, VDDL, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, 
     parameter real vhead_width = 0.05 from (0:inf);
 
     // dac bit weights as a share of leg a
-    parameter real bit0_low = 0.00103;
-    parameter real bit1_low = 0.00206;
-    parameter real bit2_low = 0.00412;
-    parameter real bit3_low = 0.008239;
-    parameter real bit4_low = 0.01648;
-    parameter real bit5_low = 0.03296;
-    parameter real bit0_high = 0.001029;
+    parameter real bit0_low = 0.001031;
+    parameter real bit1_low = 0.002062;
+    parameter real bit2_low = 0.004123;
+    parameter real bit3_low = 0.008246;
+    parameter real bit4_low = 0.01649;
+    parameter real bit5_low = 0.03298;
+    parameter real bit0_high = 0.00103;
     parameter real bit1_high = 0.002059;
-    parameter real bit2_high = 0.004117;
-    parameter real bit3_high = 0.008235;
+    parameter real bit2_high = 0.004119;
+    parameter real bit3_high = 0.008237;
     parameter real bit4_high = 0.01647;
-    parameter real bit5_high = 0.03294;
-    parameter real bit0_tc_low = 6.823e-05;
-    parameter real bit1_tc_low = 6.768e-05;
-    parameter real bit2_tc_low = 6.739e-05;
-    parameter real bit3_tc_low = 6.722e-05;
-    parameter real bit4_tc_low = 6.711e-05;
-    parameter real bit5_tc_low = 6.702e-05;
-    parameter real bit0_tc_high = 6.675e-05;
-    parameter real bit1_tc_high = 6.655e-05;
-    parameter real bit2_tc_high = 6.641e-05;
-    parameter real bit3_tc_high = 6.63e-05;
-    parameter real bit4_tc_high = 6.618e-05;
-    parameter real bit5_tc_high = 6.603e-05;
+    parameter real bit5_high = 0.03295;
+    parameter real bit0_tc_low = 6.593e-05;
+    parameter real bit1_tc_low = 6.594e-05;
+    parameter real bit2_tc_low = 6.594e-05;
+    parameter real bit3_tc_low = 6.594e-05;
+    parameter real bit4_tc_low = 6.594e-05;
+    parameter real bit5_tc_low = 6.594e-05;
+    parameter real bit0_tc_high = 6.517e-05;
+    parameter real bit1_tc_high = 6.517e-05;
+    parameter real bit2_tc_high = 6.517e-05;
+    parameter real bit3_tc_high = 6.516e-05;
+    parameter real bit4_tc_high = 6.514e-05;
+    parameter real bit5_tc_high = 6.51e-05;
 
     // logic thresholds and the hold of range and trim
     parameter real vlogic = 0.03 from (0:inf);
@@ -85,19 +85,32 @@ module oribrix_va(VDD, VDDL, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, 
     parameter real hold_time = 1.0 from (0:inf);
     parameter real hold_delay = 0.2e-6 from (0:inf);
 
-    // wake: a dead time, then a chain of four equal real poles whose states are weighted into the output
-    parameter real leg_delay = 8.188e-07 from [0:inf);
-    parameter real leg_tau = 2.063e-07 from (0:inf);
-    parameter real leg_c1 = 1.495;
-    parameter real leg_c2 = -2.679;
-    parameter real leg_c3 = 3.286;
-    parameter real leg_c4 = -1.102;
-    parameter real dac_delay = 2.055e-06 from [0:inf);
-    parameter real dac_tau = 1.987e-07 from (0:inf);
-    parameter real dac_c1 = 2.91;
-    parameter real dac_c2 = -3.292;
-    parameter real dac_c3 = 2.012;
-    parameter real dac_c4 = -0.6293;
+    // wake in each range: a dead time, then a chain of four equal real poles whose states are
+    // weighted into the output
+    parameter real leg_delay_low = 8.093e-07 from [0:inf);
+    parameter real leg_tau_low = 1.676e-07 from (0:inf);
+    parameter real leg_c1_low = 1.555;
+    parameter real leg_c2_low = -2.701;
+    parameter real leg_c3_low = 3.013;
+    parameter real leg_c4_low = -0.867;
+    parameter real dac_delay_low = 2.028e-06 from [0:inf);
+    parameter real dac_tau_low = 3.239e-07 from (0:inf);
+    parameter real dac_c1_low = 2.882;
+    parameter real dac_c2_low = -3.163;
+    parameter real dac_c3_low = 1.761;
+    parameter real dac_c4_low = -0.48;
+    parameter real leg_delay_high = 7.728e-07 from [0:inf);
+    parameter real leg_tau_high = 1.295e-07 from (0:inf);
+    parameter real leg_c1_high = 2.38;
+    parameter real leg_c2_high = -4.148;
+    parameter real leg_c3_high = 3.842;
+    parameter real leg_c4_high = -1.075;
+    parameter real dac_delay_high = 1.293e-06 from [0:inf);
+    parameter real dac_tau_high = 3.437e-07 from (0:inf);
+    parameter real dac_c1_high = -0.7535;
+    parameter real dac_c2_high = 2.994;
+    parameter real dac_c3_high = -1.618;
+    parameter real dac_c4_high = 0.377;
     parameter real gate_width = 5e-9 from (0:inf);
 
     // state nodes carry 1 mS, so their time constants set their capacitance
@@ -106,6 +119,7 @@ module oribrix_va(VDD, VDDL, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, 
     real temp_k, dt, vt, ptat, vbe, ctat, excess, hot, sum;
     real half, enable, closed, range_held, rate, leg_main, ratio, dac, leg_a, leg_b;
     real leg_gate, dac_gate, wake_leg, wake_dac, weight_sum, dac_sum, head_a, head_b;
+    real leg_delay, leg_tau, leg_c1, leg_c2, leg_c3, leg_c4, dac_delay, dac_tau, dac_c1, dac_c2, dac_c3, dac_c4;
     real b0, b1, b2, b3, b4, b5;
 
     analog function real logic_level;
@@ -164,6 +178,20 @@ module oribrix_va(VDD, VDDL, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, 
         b3 = V(held3);
         b4 = V(held4);
         b5 = V(held5);
+
+        // wake of the held range
+        leg_delay = (1.0 - range_held) * leg_delay_low + range_held * leg_delay_high;
+        leg_tau = (1.0 - range_held) * leg_tau_low + range_held * leg_tau_high;
+        leg_c1 = (1.0 - range_held) * leg_c1_low + range_held * leg_c1_high;
+        leg_c2 = (1.0 - range_held) * leg_c2_low + range_held * leg_c2_high;
+        leg_c3 = (1.0 - range_held) * leg_c3_low + range_held * leg_c3_high;
+        leg_c4 = (1.0 - range_held) * leg_c4_low + range_held * leg_c4_high;
+        dac_delay = (1.0 - range_held) * dac_delay_low + range_held * dac_delay_high;
+        dac_tau = (1.0 - range_held) * dac_tau_low + range_held * dac_tau_high;
+        dac_c1 = (1.0 - range_held) * dac_c1_low + range_held * dac_c1_high;
+        dac_c2 = (1.0 - range_held) * dac_c2_low + range_held * dac_c2_high;
+        dac_c3 = (1.0 - range_held) * dac_c3_low + range_held * dac_c3_high;
+        dac_c4 = (1.0 - range_held) * dac_c4_low + range_held * dac_c4_high;
 
         // dead times
         leg_gate = logic_level(V(awake), 1e6 * leg_delay, 1e6 * gate_width);
