@@ -15,15 +15,28 @@ from oribrix_meas import MeasError, model_fit, raw, settle, span  # noqa: E402
 RANGES = (0, 1)
 FIT_CODES = (0, 1, 2, 4, 8, 16, 32)
 FULL_STRAIN = 2.5e-4
-# agreement is judged where the fit has no point: other codes, and full strain
-CHECKS = ((9, 0.0), (57, FULL_STRAIN))
-FIT_SWEEPS = (("hot", "27 125 14", 8), ("cold", "27 -40 -16.75", 5))
-CHECK_SWEEPS = (("hot", "27 125 7", 15), ("cold", "27 -40 -8.375", 9))
+GAUGE_R0 = 10e3
+
+# every transistor sweep runs one fine grid out from 27 C, because steps twice as long need
+# gmin stepping at the cold end. The fit takes every other point from 27 C and the checks
+# the points between, with -40 and 125 C among them.
+HOT = 27 + 98 / 13 * np.arange(14)
+COLD = 27 - 67 / 9 * np.arange(10)
+SWEEPS = (("hot", f"27 125 {98 / 13:.12g}", HOT.size), ("cold", f"27 -40 {-67 / 9:.12g}", COLD.size))
+FIT_TEMPERATURES = np.concatenate((HOT[::2], COLD[2::2]))
+CHECK_TEMPERATURES = np.concatenate((HOT[1::2], COLD[1::2]))
+
+# agreement is judged at codes, gauge ends and strain that the fit did not use
+CHECKS = ((9, 8.5e3, 0.0), (57, 11.5e3, FULL_STRAIN))
 RECORD_SWEEP = ("-40 125 1", 166)
 CODES = 64
-WAKE_CODE, WAKE_RANGE = 57, 0
-ENABLE, WINDOW, EDGE = 1e-6, 20e-6, 5e-9
-GAUGE_R0 = 10e3
+
+# the wake is fitted in each range at code 57 and judged on a high-range wake that the fit did
+# not use. The fit needs 10 us, the settling time the whole sensing window.
+WAKE_FITS = ((0, 57, GAUGE_R0, 0.0), (1, 57, GAUGE_R0, 0.0))
+WAKE_CHECK = (1, 9, 11.5e3, FULL_STRAIN)
+ENABLE, EDGE = 1e-6, 5e-9
+FIT_WINDOW, WINDOW = 10e-6, 20e-6
 
 CORE_VECTORS = {
     "ptat": "@n.xdut.xptat.xmn2.nsg13_hv_nmos[ids]",
@@ -150,17 +163,17 @@ def nodesets(nodes, code):
 
 # transistors
 
-def core_deck(context, name, value_range, code, strain, control, nodes=None, enable=None):
+def core_deck(context, name, value_range, code, r0, strain, control, nodes=None, enable=None):
     bits = "\n".join(f"vt{bit} t{bit}_s 0 {level(code, bit, context['vddl']):g}" for bit in range(6))
     return CORE.format(title=f"model fit, {name}", header=context["header"], netlist=context["netlist"],
                        root=ROOT, range=value_range, bits=bits, enable=enable or f"{context['vddl']:g}",
-                       r0=GAUGE_R0, strain=strain, nodesets=nodesets(nodes, code), control=control)
+                       r0=r0, strain=strain, nodesets=nodesets(nodes, code), control=control)
 
 
-def sweep_control(name, sweeps, conductance):
+def sweep_control(name, conductance):
     vectors = list(SWEEP_VECTORS.values()) + LOGIC_VECTORS + list(CORE_VECTORS.values())
     lines = ["option temp=27", "save " + " ".join(vectors)]
-    for half, command, _ in sweeps:
+    for half, command, _ in SWEEPS:
         lines += [f"dc temp {command}", f"write {name}_{half}.raw"]
     if conductance:
         lines += ["dc vma -0.2 0.2 0.1", f"write {name}_gout_a.raw",
@@ -178,9 +191,9 @@ def check_logic(plot, path, value_range, code, vdd):
                             "a level shifter latched the wrong state")
 
 
-def read_sweeps(folder, name, sweeps, value_range, code, vdd):
+def read_sweeps(folder, name, value_range, code, vdd):
     parts = []
-    for half, _, points in sweeps:
+    for half, _, points in SWEEPS:
         path = folder / f"{name}_{half}.raw"
         plot = plot_of(path, span.SWEEP, points)
         check_logic(plot, path, value_range, code, vdd)
@@ -207,17 +220,19 @@ def transistors(context, folder, times):
     fits, checks, core = {}, {}, None
     for value_range in RANGES:
         base = f"base_r{value_range}"
-        simulate(folder, base, core_deck(context, base, value_range, 0, 0.0,
+        simulate(folder, base, core_deck(context, base, value_range, 0, GAUGE_R0, 0.0,
                                          f"option temp=27\nop\nwrnodev {base}.ic"), times)
         nodes = read_operating_point(folder / f"{base}.ic")
 
         sweeps, gout = [], None
         for code in FIT_CODES:
             name = f"fit_r{value_range}_c{code}"
-            control = sweep_control(name, FIT_SWEEPS, code == 0)
-            simulate(folder, name, core_deck(context, name, value_range, code, 0.0, control, nodes), times)
-            data = read_sweeps(folder, name, FIT_SWEEPS, value_range, code, context["vdd"])
-            data.update(code=code, range=value_range, strain=0.0)
+            control = sweep_control(name, code == 0)
+            simulate(folder, name, core_deck(context, name, value_range, code, GAUGE_R0, 0.0, control, nodes),
+                     times)
+            data = read_sweeps(folder, name, value_range, code, context["vdd"])
+            data.update(code=code, range=value_range, r0=GAUGE_R0, strain=0.0)
+            data = model_fit.points_at(data, FIT_TEMPERATURES, name)
             sweeps.append(data)
             if code == 0:
                 gout = conductance(folder, name)
@@ -226,13 +241,13 @@ def transistors(context, folder, times):
         fits[value_range] = (sweeps, gout)
 
         checks[value_range] = []
-        for code, strain in CHECKS:
+        for code, r0, strain in CHECKS:
             name = f"check_r{value_range}_c{code}"
-            control = sweep_control(name, CHECK_SWEEPS, False)
-            simulate(folder, name, core_deck(context, name, value_range, code, strain, control, nodes), times)
-            data = read_sweeps(folder, name, CHECK_SWEEPS, value_range, code, context["vdd"])
-            data.update(code=code, range=value_range, strain=strain)
-            checks[value_range].append(data)
+            control = sweep_control(name, False)
+            simulate(folder, name, core_deck(context, name, value_range, code, r0, strain, control, nodes), times)
+            data = read_sweeps(folder, name, value_range, code, context["vdd"])
+            data.update(code=code, range=value_range, r0=r0, strain=strain)
+            checks[value_range].append(model_fit.points_at(data, CHECK_TEMPERATURES, name))
     return core, fits, checks
 
 
@@ -240,45 +255,44 @@ def pulse(context):
     return f"pulse(0 {context['vddl']:g} {ENABLE * 1e6:g}u {EDGE * 1e9:g}n {EDGE * 1e9:g}n 1 2)"
 
 
-def read_wake(path, leg_a, leg_b):
+def read_wake(path, leg_a, leg_b, window):
     plot = plot_of(path, "time")
     time_points = values(plot, "time", path)
-    if time_points[-1] < (ENABLE + WINDOW) * (1 - 1e-9):
+    if time_points[-1] < (ENABLE + window) * (1 - 1e-9):
         raise MeasError(f"{path.name}: the transient ends at {time_points[-1]:g} s")
     return time_points, values(plot, leg_a, path), values(plot, leg_b, path)
 
 
-def transistor_wake(context, folder, times):
-    control = f"save i(vma) i(vmb)\ntran 10n {(ENABLE + WINDOW) * 1e6:g}u\nwrite wake.raw i(vma) i(vmb)"
-    simulate(folder, "wake", core_deck(context, "wake", WAKE_RANGE, WAKE_CODE, 0.0, control,
-                                       enable=pulse(context)), times)
-    return read_wake(folder / "wake.raw", "i(vma)", "i(vmb)")
+def transistor_wake(context, folder, times, name, setting, window):
+    value_range, code, r0, strain = setting
+    control = f"save i(vma) i(vmb)\ntran 10n {(ENABLE + window) * 1e6:g}u\nwrite {name}.raw i(vma) i(vmb)"
+    simulate(folder, name, core_deck(context, name, value_range, code, r0, strain, control,
+                                     enable=pulse(context)), times)
+    return read_wake(folder / f"{name}.raw", "i(vma)", "i(vmb)", window)
 
 
-# the model, four instances: both ranges at zero and full strain
+# the model, one instance for each setting of range, gauge and strain
 
-def instance_key(value_range, strain):
-    return f"r{value_range}_{'full' if strain else 'zero'}"
+def instance_key(value_range, r0, strain):
+    return f"r{value_range}_g{r0:.0f}_{'full' if strain else 'zero'}"
 
 
-def model_deck(context, card, title, control, code=0, enable=None):
+def model_deck(context, card, title, control, settings, code=0, enable=None):
     lines = []
-    for value_range in RANGES:
-        for strain in (0.0, FULL_STRAIN):
-            key = instance_key(value_range, strain)
-            pin = "RANGE_HIGH" if value_range else "RANGE_LOW"
-            lines += [f"n{key} VDD VDDL 0 EN {pin} T0 T1 T2 T3 T4 T5 la_{key} lb_{key} oribrix_model",
-                      f"vma_{key} la_{key} ga_{key} 0", f"vmb_{key} lb_{key} gb_{key} 0",
-                      f"xg_{key} ga_{key} gb_{key} 0 gauge r0={GAUGE_R0:g} strain={strain:g}"]
+    for value_range, r0, strain in settings:
+        key = instance_key(value_range, r0, strain)
+        pin = "RANGE_HIGH" if value_range else "RANGE_LOW"
+        lines += [f"n{key} VDD VDDL 0 EN {pin} T0 T1 T2 T3 T4 T5 la_{key} lb_{key} oribrix_model",
+                  f"vma_{key} la_{key} ga_{key} 0", f"vmb_{key} lb_{key} gb_{key} 0",
+                  f"xg_{key} ga_{key} gb_{key} 0 gauge r0={r0:g} strain={strain:g}"]
     bits = "\n".join(f"vt{bit} T{bit} 0 {level(code, bit, context['vddl']):g}" for bit in range(6))
     return MODEL.format(title=title, header=context["header"], root=ROOT, card=card,
                         enable=enable or f"{context['vddl']:g}", bits=bits, instances="\n".join(lines),
                         control=control)
 
 
-def model_vectors():
-    return [f"{kind}({prefix}_{instance_key(value_range, strain)})"
-            for value_range in RANGES for strain in (0.0, FULL_STRAIN)
+def model_vectors(settings):
+    return [f"{kind}({prefix}_{instance_key(*setting)})" for setting in settings
             for kind, prefix in (("i", "vma"), ("i", "vmb"), ("v", "la"), ("v", "lb"))]
 
 
@@ -287,35 +301,41 @@ def alter_code(code, vddl):
 
 
 def model_compare(context, folder, card, times):
-    lines = ["option temp=27", "save " + " ".join(model_vectors())]
-    runs = [(code, FIT_SWEEPS) for code in FIT_CODES] + [(code, CHECK_SWEEPS) for code, _ in CHECKS]
-    for code, sweeps in runs:
+    settings = [(value_range, GAUGE_R0, 0.0) for value_range in RANGES]
+    settings += [(value_range, r0, strain) for value_range in RANGES for _, r0, strain in CHECKS]
+    codes = list(FIT_CODES) + [code for code, _, _ in CHECKS]
+    vectors = model_vectors(settings)
+    lines = ["option temp=27", "save " + " ".join(vectors)]
+    for code in codes:
         lines += alter_code(code, context["vddl"])
-        lines += [line for half, command, _ in sweeps
+        lines += [line for half, command, _ in SWEEPS
                   for line in (f"dc temp {command}", f"write model_c{code}_{half}.raw")]
     simulate(folder, "model_compare", model_deck(context, card, "oribrix model at the transistors' points",
-                                                 "\n".join(lines)), times)
+                                                 "\n".join(lines), settings), times)
 
     results = {}
-    for code, sweeps in runs:
+    for code in codes:
         parts = []
-        for half, _, points in sweeps:
+        for half, _, points in SWEEPS:
             path = folder / f"model_c{code}_{half}.raw"
             plot = plot_of(path, span.SWEEP, points)
-            parts.append({name: values(plot, name, path) for name in [span.SWEEP] + model_vectors()})
+            parts.append({name: values(plot, name, path) for name in [span.SWEEP] + vectors})
         hot, cold = parts
-        results[code] = {key: np.concatenate((hot[key], cold[key][1:])) for key in hot}
+        result = {key: np.concatenate((hot[key], cold[key][1:])) for key in hot}
+        result["temperature"] = result.pop(span.SWEEP)
+        results[code] = result
     return results
 
 
 def model_record(context, folder, card, times):
     command, points = RECORD_SWEEP
-    lines = ["set appendwrite", "save " + " ".join(model_vectors())]
+    settings = [(value_range, GAUGE_R0, strain) for value_range in RANGES for strain in (0.0, FULL_STRAIN)]
+    lines = ["set appendwrite", "save " + " ".join(model_vectors(settings))]
     for code in range(CODES):
         lines += alter_code(code, context["vddl"]) + [f"dc temp {command}", "write record.raw"]
     (folder / "record.raw").unlink(missing_ok=True)
-    simulate(folder, "model_record", model_deck(context, card, "oribrix model, full record", "\n".join(lines)),
-             times)
+    simulate(folder, "model_record", model_deck(context, card, "oribrix model, full record", "\n".join(lines),
+                                                settings), times)
 
     path = folder / "record.raw"
     plots = [plot for plot in raw.read(path) if plot.scale == span.SWEEP]
@@ -328,28 +348,33 @@ def model_record(context, folder, card, times):
         temperature = values(plot, span.SWEEP, path)
         for value_range in RANGES:
             zero, full = (values(plot, f"v(lb_{key})", path) - values(plot, f"v(la_{key})", path)
-                          for key in (instance_key(value_range, 0.0), instance_key(value_range, FULL_STRAIN)))
+                          for key in (instance_key(value_range, GAUGE_R0, 0.0),
+                                      instance_key(value_range, GAUGE_R0, FULL_STRAIN)))
             worst = max(worst, span.span_error(temperature, zero, full)["span_error_max_pct"])
     return worst
 
 
-def model_wake(context, folder, card, times):
-    control = f"tran 10n {(ENABLE + WINDOW) * 1e6:g}u\nwrite model_wake.raw " + " ".join(model_vectors())
-    simulate(folder, "model_wake", model_deck(context, card, "oribrix model wake", control, WAKE_CODE,
+def model_wake(context, folder, card, times, setting):
+    value_range, code, r0, strain = setting
+    settings = [(value_range, r0, strain)]
+    control = f"tran 10n {(ENABLE + WINDOW) * 1e6:g}u\nwrite model_wake.raw " + " ".join(model_vectors(settings))
+    simulate(folder, "model_wake", model_deck(context, card, "oribrix model wake", control, settings, code,
                                               pulse(context)), times)
-    key = instance_key(WAKE_RANGE, 0.0)
-    return read_wake(folder / "model_wake.raw", f"i(vma_{key})", f"i(vmb_{key})")
+    key = instance_key(*settings[0])
+    return read_wake(folder / "model_wake.raw", f"i(vma_{key})", f"i(vmb_{key})", WINDOW)
 
 
 # comparison
 
+def model_points(model, sweep):
+    result = model_fit.points_at(model[sweep["code"]], sweep["temperature"], f"model at code {sweep['code']}")
+    return result, instance_key(sweep["range"], sweep["r0"], sweep["strain"])
+
+
 def agreement(model, sweeps):
     pairs = []
     for sweep in sweeps:
-        key = instance_key(sweep["range"], sweep["strain"])
-        result = model[sweep["code"]]
-        if not np.allclose(result[span.SWEEP], sweep["temperature"], rtol=0, atol=1e-6):
-            raise MeasError(f"code {sweep['code']}: the model and transistor temperatures differ")
+        result, key = model_points(model, sweep)
         pairs += [(result[f"i(vma_{key})"], sweep["leg_a"]), (result[f"i(vmb_{key})"], sweep["leg_b"])]
     return model_fit.leg_error_pct(pairs)
 
@@ -357,9 +382,8 @@ def agreement(model, sweeps):
 def twin(model, params, sweeps):
     # the compiled model and the fit's own equations must agree, or the card fits other equations
     for sweep in sweeps:
-        key = instance_key(sweep["range"], sweep["strain"])
-        result = model[sweep["code"]]
-        twin_a, twin_b = model_fit.leg_currents(params, result[span.SWEEP], sweep["range"], sweep["code"],
+        result, key = model_points(model, sweep)
+        twin_a, twin_b = model_fit.leg_currents(params, result["temperature"], sweep["range"], sweep["code"],
                                                 result[f"v(la_{key})"], result[f"v(lb_{key})"])
         difference = max(model_fit.worst_error_pct(twin_a, result[f"i(vma_{key})"]),
                          model_fit.worst_error_pct(twin_b, result[f"i(vmb_{key})"]))
@@ -368,25 +392,26 @@ def twin(model, params, sweeps):
                             f"equations differ by {difference:.3g}%")
 
 
-def settle_legs(time_points, leg_a, leg_b):
-    enable = ENABLE + EDGE / 2
-    end = ENABLE + WINDOW
-    return max(settle.settle_time(time_points, leg, enable, end) for leg in (leg_a, leg_b))
-
-
-def fit(core, fits, wake, temperature):
+def fit(core, fits, wakes, temperature):
     params = model_fit.fit_static(core, fits)
 
     # the dac's own wake is leg B less its share that follows leg A
-    time_points, leg_a, leg_b = wake
-    name = model_fit.range_name(WAKE_RANGE)
-    ratio = params[f"ratio_{name}"] * (1 + params[f"ratio_tc1_{name}"] * (temperature - model_fit.TNOM_C))
-    enable, end = ENABLE + EDGE / 2, ENABLE + WINDOW
-    leg = model_fit.fit_wake(time_points, leg_a, enable, end)
-    dac = model_fit.fit_wake(time_points, leg_b - ratio * leg_a, enable, end)
-    params.update(model_fit.wake_params("leg", leg))
-    params.update(model_fit.wake_params("dac", dac))
-    return params, leg["rms"], dac["rms"]
+    rms = {}
+    enable, end = ENABLE + EDGE / 2, ENABLE + FIT_WINDOW
+    for (value_range, *_), (time_points, leg_a, leg_b) in zip(WAKE_FITS, wakes):
+        name = model_fit.range_name(value_range)
+        ratio = params[f"ratio_{name}"] * (1 + params[f"ratio_tc1_{name}"] * (temperature - model_fit.TNOM_C))
+        leg = model_fit.fit_wake(time_points, leg_a, enable, end)
+
+        # the dac line is held to its share of leg B's band
+        dac_line = leg_b - ratio * leg_a
+        band = settle.BAND * np.interp(end, time_points, leg_b) / np.interp(end, time_points, dac_line)
+        dac = model_fit.fit_wake(time_points, dac_line, enable, end, band)
+        params.update(model_fit.wake_params("leg", value_range, leg))
+        params.update(model_fit.wake_params("dac", value_range, dac))
+        rms[f"wake_rms_leg_{name}_pct"] = 100 * leg["rms"]
+        rms[f"wake_rms_dac_{name}_pct"] = 100 * dac["rms"]
+    return params, rms
 
 
 def main():
@@ -403,9 +428,11 @@ def main():
 
     times = []
     try:
+        model_fit.fit_gap(FIT_TEMPERATURES, CHECK_TEMPERATURES)
         core, fits, checks = transistors(context, folder, times)
-        wake = transistor_wake(context, folder, times)
-        params, leg_rms, dac_rms = fit(core, fits, wake, temperature)
+        wakes = [transistor_wake(context, folder, times, f"wake_fit_r{setting[0]}", setting, FIT_WINDOW)
+                 for setting in WAKE_FITS]
+        params, rms = fit(core, fits, wakes, temperature)
         card = folder / "oribrix_fit.mod"
         card.write_text(model_fit.model_card(params))
 
@@ -413,15 +440,18 @@ def main():
         fitted = [sweep for value_range in RANGES for sweep in fits[value_range][0]]
         unused = [sweep for value_range in RANGES for sweep in checks[value_range]]
         twin(model, params, fitted + unused)
+        settling = model_fit.settle_error(transistor_wake(context, folder, times, "wake_check", WAKE_CHECK, WINDOW),
+                                          model_wake(context, folder, card, times, WAKE_CHECK),
+                                          ENABLE + EDGE / 2, ENABLE + WINDOW)
         figures = {
             "leg_error_pct": agreement(model, unused),
             "fit_error_pct": agreement(model, fitted),
             "span_error_max_pct": model_record(context, folder, card, times),
-            "settle_transistors_us": 1e6 * settle_legs(*wake),
-            "settle_model_us": 1e6 * settle_legs(*model_wake(context, folder, card, times)),
-            "wake_rms_leg_pct": 100 * leg_rms,
-            "wake_rms_dac_pct": 100 * dac_rms,
+            "settle_error_us": 1e6 * settling["error"],
+            "settle_transistors_us": 1e6 * settling["transistors"],
+            "settle_model_us": 1e6 * settling["model"],
         }
+        figures.update(rms)
     except MeasError as exc:
         print(f"model: {exc}", file=sys.stderr)
         return 1
