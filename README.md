@@ -58,9 +58,27 @@ The SPICE levels above them are spice/ctat_gen.spice, spice/oribrix_core.spice a
 
 ## Behavioural model
 
-model/oribrix.va is a Verilog-A view of the whole source for OpenVAF, with the ports of oribrix_core. It writes both leg currents from the design's equations: the PTAT term from delta-VBE over R_P, the CTAT term from VBE over R_C, the hot-end term above its knee, the leg ratio, the DAC as six bit weights, an output conductance, and the wake as a dead time followed by four real poles in ddt. Enable, range and code act through smooth functions, and range and code are held while awake by a smooth track-and-hold, so the model has no events. Its defaults are the fit at the typical corner. The build compiles it to build/model/oribrix.osdi, which the configuration loads for every simulation. The model carries no mismatch and no layout effect.
+model/oribrix.va is a Verilog-A view of the whole source for OpenVAF, with the ports of oribrix_core. It writes both leg currents from the design's equations: the PTAT term from delta-VBE over R_P, the CTAT term from VBE over R_C, the hot-end term above its knee, the leg ratio, the DAC as six bit weights, an output conductance, and the wake as a dead time followed by four real poles in ddt, with its own dead time, poles and weights in each range. Enable, range and code act through smooth functions, and range and code are held while awake by a smooth track-and-hold, so the model has no events. Its defaults are the fit at the typical corner. The build compiles it to build/model/oribrix.osdi, which the configuration loads for every simulation. The model carries no mismatch and no layout effect.
 
-The model bench (bench/model.py) fits the parameters at each corner from temperature sweeps of the core at codes 0, 1, 2, 4, 8, 16 and 32 in both ranges and from a wake transient, then judges the model against the transistors at codes 9 and 57 and at full strain, which the fit did not use. `make records` runs the records too long for CI from the model (every code at every 1 C step, span over the gauge's resistance range, trimmed imbalance over its mismatch range) into build/records/. The sequencer's bench in the logic row also runs the RTL through ngspice's d_cosim around the model (bench/seq_model.sp).
+The model bench (bench/model.py) fits the parameters at each corner from temperature sweeps of the core at codes 0, 1, 2, 4, 8, 16 and 32 in both ranges with a 10 kOhm gauge, and from a 10 us wake at code 57 in each range. Four equal poles cannot follow the legs' fast start, slew and overshoot, and a plain least-squares fit of them settled up to 0.7 us late in the high range, so the wake fit holds the settling time to 0.1% as well as the waveform.
+
+The model is judged only where the fit has no point. Every transistor sweep runs the same 23 temperatures from -40 to 125 C. The fit takes every other one from 27 C, and the checks take the twelve between them, which include -40 and 125 C, so no check temperature is a fit temperature. The static checks run both ranges at code 9 with an 8.5 kOhm gauge at zero strain and at code 57 with 11.5 kOhm at full strain, and model.leg_error_pct is the worst error of either leg current among them. The dynamic check is a high-range wake at code 9 with 11.5 kOhm at full strain, which neither wake fit uses, and model.settle_error_us is the difference between the settling times to 0.1% of model and transistors, taking the later leg of each. Its project row (model_settling) holds it to 0.5 us, because the sequencer's bench judges READY against the model's settling, while the records take only its static currents. Each corner is judged at its own supply alone, so the model's dependence on the supply is not checked.
+
+The figures below are from `signoff sim signoff/oribrix.toml model --corner tt,ss_cold,ff_hot -j 2` on revision 65ce9bc, model against transistors, with every leaf a schematic but the extracted trim DAC.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Leg current error at the checks (leg_error_pct) | 0.011% | 0.017% | 0.0068% |
+| Leg current error at the fit's own points (fit_error_pct) | 0.0037% | 0.0035% | 0.0028% |
+| Settling on the unused wake, transistors | 2.27 us | 3.38 us | 3.15 us |
+| Settling on the unused wake, model | 2.28 us | 3.40 us | 3.11 us |
+| Settling difference (settle_error_us) | 0.008 us | 0.018 us | 0.046 us |
+| Span error from the model over the full record (span_error_max_pct) | 0.65% | 0.67% | 0.60% |
+| Bench time (run_time_s) | 136 s | 137 s | 132 s |
+
+The three corners took 6.7 CPU minutes, where the bench of revision ac49505 had taken 3.0 CPU minutes at tt alone. With the planted fault hot_copy_full_width applied to a copy, the bench at tt gave a span error of 4.66% from the model, so the fault still fails model_span.
+
+`make records` runs the records too long for CI from the model (every code at every 1 C step, span over the gauge's resistance range, trimmed imbalance over its mismatch range) into build/records/. The sequencer's bench in the logic row also runs the RTL through ngspice's d_cosim around the model (bench/seq_model.sp).
 
 ## Sequencer layout
 
