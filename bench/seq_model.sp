@@ -5,6 +5,10 @@ wake sequencer around the oribrix model
 * and at 90 us, while awake, range and trim change to the low range at code 9, which the fifth wake applies
 .include gauge.spice
 
+* gear integration, because on the trapezoidal method the run stalled at the clock edge that
+* raises READY in the third wake for some fitted wake poles (leg_tau_high of 0.1295 us, not 0.12 or 0.14 us)
+.option method=gear
+
 vdd VDD 0 3.3
 vddl VDDL 0 1.2
 
