@@ -32,7 +32,7 @@ RECORD_SWEEP = ("-40 125 1", 166)
 CODES = 64
 
 # the wake is fitted in each range at code 57 and judged on a high-range wake that the fit did
-# not use. The fit needs 10 us, the settling time the whole sensing window.
+# not use. The fit runs 10 us past enable, and the settling is taken over the whole 20 us window.
 WAKE_FITS = ((0, 57, GAUGE_R0, 0.0), (1, 57, GAUGE_R0, 0.0))
 WAKE_CHECK = (1, 9, 11.5e3, FULL_STRAIN)
 ENABLE, EDGE = 1e-6, 5e-9
