@@ -78,7 +78,7 @@ The figures below are from `signoff sim signoff/oribrix.toml model --corner tt,s
 
 The three corners took 6.7 CPU minutes, where the bench of revision ac49505 had taken 3.0 CPU minutes at tt alone. With the planted fault hot_copy_full_width applied to a copy, the bench at tt gave a span error of 4.66% from the model, so the fault still fails model_span.
 
-`make records` runs the records too long for CI from the model (every code at every 1 C step, span over the gauge's resistance range, trimmed imbalance over its mismatch range) into build/records/. The sequencer's bench in the logic row also runs the RTL through ngspice's d_cosim around the model (bench/seq_model.sp).
+`make records` runs the records too long for CI from the model (every code at every 1 C step, span over the gauge's resistance range, trimmed imbalance over its mismatch range) into build/records/. The sequencer's bench in the logic row also runs the RTL through ngspice's d_cosim around the model (bench/seq_model.sp). It runs on gear integration, because on the trapezoidal method it stalled at a clock edge with the wake poles of the typical corner's fit.
 
 ## Sequencer layout
 
