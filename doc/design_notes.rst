@@ -408,3 +408,54 @@ The start-up deck therefore sets method=gear, and so does the top deck since the
 supply is switched (see above). Every other bench keeps the trapezoidal method with the
 options of signoff/oribrix.toml.
 
+
+DAC staircase read before it settled
+------------------------------------
+
+The bit weights were read 1.4 us into each 1.5 us code of the staircase. The DAC's gate line
+settles after a code change with a time constant of about 0.6 us in the low range, so the
+larger groups were still short of their level and the figures read high. The weights deck of
+the trim bench (tt, low range, sample 1) was run again with longer holds and read at several
+points of each code:
+
+=================  ================  ==============
+Read after         DNL               additivity
+=================  ================  ==============
+1.4 us             0.207 LSB         0.092 LSB
+2.4 us             0.153 LSB         0.021 LSB
+3.0 us             0.143 LSB         0.009 LSB
+3.9 us             0.139 LSB         0.003 LSB
+=================  ================  ==============
+
+Each code is now held for 4 us and read at 3.9 us. The staircase also turns the bits on one
+at a time from the top (codes 0, 32, 48, 56, 60, 62 and 63), so that each bit switches once,
+and codes 31 and 15 check that the weights add up with the upper bits off. With 8 code
+changes in place of 18 and a largest step of 250 ns, the deck takes about 13 CPU seconds
+against 23. On the whole core at tt (two samples, both ranges) the worst DNL went from
+0.205 to 0.155 LSB and the additivity from 0.088 to 0.0027 LSB
+(``signoff sim signoff/oribrix.toml dnl --corner tt --samples 2``, before and after). The
+earlier figures were pessimistic by the settling error, and the change is in the bench only.
+
+Span error between grid points
+------------------------------
+
+The span bench swept temperature in 15 C steps from -40 C. The span error has a sharp corner
+where I_HOT sets in, and at 60 C it reaches -0.651% (tt, low range, 8.5 kOhm) while the grid
+read -0.405% at 50 C and -0.584% at 65 C. The grid is now 5 C, which puts the worst figure
+at tt from 0.58% to 0.65%, and a 2.5 C grid gives 0.652%. The sweep also runs from 125 C
+down: every dc analysis starts with gmin stepping, and sweeping up from -40 C needed it again
+at several points above the knee, while from the hot end down each point converges from the
+last. The deck of one run took 10.1 CPU seconds against 16.3 (tt, low range, 8.5 kOhm, run
+by hand on its signoff deck).
+
+Sleep bench stopped with a larger time step
+-------------------------------------------
+
+With a largest time step of 100 ns the sleep bench at ff_hot stopped 5.5 us into its run with
+a time step too small in Q1 of the PTAT core, at a clock edge, while tt and ss_cold ran to
+their end. The deck is back at the 20 ns step that its print step sets. Its wake is 3 us
+shorter, which cuts its clock edges from 32 to 26, and the sleep current is read over the
+same 8 us after the same 6 us of sleep (0.646 uA at ff_hot, 0.132 uA at tt and 0.029 uA at
+ss_cold, as before, ``signoff sim signoff/oribrix.toml sleep --corner tt,ss_cold,ff_hot``).
+The start-up deck keeps a largest step of 200 ns, with which it ran to its end at every
+corner and gave a current ratio of 1.00 in each.
