@@ -5,10 +5,10 @@ XSCHEM := xschem -q -x --rcfile $(KIT_XSCHEM)/xschemrc --tcl 'set undo_type memo
 CELLS := ptat_core ctat_core ctat_ota sum_mirror output_legs trim_dac level_shifter seq_power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all requirements netlists layout model flow records plots top check test signoff pictures clean
+.PHONY: all requirements netlists logic_wrapper layout model flow records plots top check test signoff pictures clean
 .DELETE_ON_ERROR:
 
-all: netlists wake_seq_synth layout model top
+all: netlists wake_seq_synth logic_wrapper layout model top
 
 include synth/synth.mk
 
@@ -19,6 +19,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(HOME)/.xschem build/xschem
 	cd xschem && $(XSCHEM) -n -s -o ../build/xschem $*.sch
 	@test -s $@
+
+# the always-on cells and the sequencer of spice/oribrix.spice as verilog, for the logic benches
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+logic_wrapper: build/logic/oribrix_logic.v
+
+build/logic/oribrix_logic.v: spice/oribrix.spice tests/logic/logic_wrapper.py build/synth/wake_seq.spice build/synth/wake_seq.v
+	@mkdir -p build/logic
+	python3 tests/logic/logic_wrapper.py spice/oribrix.spice oribrix $@ \
+	  --cells $(KIT_CELLS)/spice/sg13g2_stdcell.spice --cells build/synth/wake_seq.spice \
+	  --verilog $(KIT_CELLS)/verilog/sg13g2_stdcell.v --verilog build/synth/wake_seq.v \
+	  --view oribrix_logic --view oribrix_logic_gates:wake_seq=wake_seq_gates
 
 # the drawn trim dac; magic exits 0 even when its script fails, so the gds is checked
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -60,7 +71,7 @@ top: requirements netlists wake_seq_synth layout model
 test: requirements
 	python3 -m pytest -q tests
 
-signoff: netlists wake_seq_synth layout model
+signoff: netlists wake_seq_synth logic_wrapper layout model
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
