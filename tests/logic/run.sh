@@ -9,13 +9,14 @@ usage() {
 [[ $# -eq 1 ]] || usage
 mode="$1"
 case "$mode" in
-  bench) bench="tb_wake_seq.sv"; figure="failures" ;;
-  reset) bench="reset_test.sv"; figure="unknown_outputs" ;;
+  bench) benches=(tb_wake_seq tb_oribrix_logic); figure="failures" ;;
+  reset) benches=(reset_test); figure="unknown_outputs" ;;
   *) usage ;;
 esac
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 netlist="$root/build/synth/wake_seq.v"
+wrapper="$root/build/logic/oribrix_logic.v"
 cells="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 # tools and inputs
@@ -33,6 +34,11 @@ fi
 
 if [[ ! -f "$netlist" ]]; then
   echo "error: $netlist missing, build it with: bash synth/run.sh" >&2
+  exit 1
+fi
+# the always-on cells come from spice/oribrix.spice, so a wrapper older than it is stale
+if [[ ! -f "$wrapper" || "$wrapper" -ot "$root/spice/oribrix.spice" ]]; then
+  echo "error: $wrapper missing or older than spice/oribrix.spice, build it with: make logic_wrapper" >&2
   exit 1
 fi
 for file in sg13g2_stdcell.v sg13g2_udp.v; do
@@ -56,31 +62,34 @@ if [[ $(grep -c '^module wake_seq_gates(' "$work/wake_seq_gates.v") -ne 1 ]]; th
   exit 1
 fi
 
-# build
+# build and run each bench
 # the kit's cell models draw many "sorry: ifnone" notes from Icarus, so the
 # compiler output goes to a log that is shown only on failure
-if ! iverilog -g2012 -o "$work/$mode.vvp" \
-    "$root/tests/logic/$bench" "$root/rtl/wake_seq.sv" "$work/wake_seq_gates.v" \
-    "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" > "$work/iverilog.log" 2>&1; then
-  grep -v 'sorry: ifnone' "$work/iverilog.log" | tail -n 20 >&2
-  echo "error: iverilog failed" >&2
-  exit 1
-fi
+count=0
+for bench in "${benches[@]}"; do
+  if ! iverilog -g2012 -o "$work/$bench.vvp" \
+      "$root/tests/logic/$bench.sv" "$root/rtl/wake_seq.sv" "$work/wake_seq_gates.v" "$wrapper" \
+      "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" > "$work/$bench.iverilog.log" 2>&1; then
+    grep -v 'sorry: ifnone' "$work/$bench.iverilog.log" | tail -n 20 >&2
+    echo "error: iverilog failed on $bench" >&2
+    exit 1
+  fi
 
-# run
-status=0
-vvp -n "$work/$mode.vvp" > "$work/$mode.log" 2>&1 || status=$?
-grep -E "^(FAIL|UNKNOWN|note:|error:)" "$work/$mode.log" || true
-if [[ $status -ne 0 ]]; then
-  tail -n 5 "$work/$mode.log" >&2
-  echo "error: vvp exited with $status" >&2
-  exit 1
-fi
-count="$(sed -n -E "s/^$figure = ([0-9]+)$/\1/p" "$work/$mode.log")"
-if [[ -z "$count" ]]; then
-  echo "error: no '$figure' line in the simulation log" >&2
-  exit 1
-fi
+  status=0
+  vvp -n "$work/$bench.vvp" > "$work/$bench.log" 2>&1 || status=$?
+  grep -E "^(FAIL|UNKNOWN|note:|error:)" "$work/$bench.log" || true
+  if [[ $status -ne 0 ]]; then
+    tail -n 5 "$work/$bench.log" >&2
+    echo "error: vvp exited with $status on $bench" >&2
+    exit 1
+  fi
+  bench_count="$(sed -n -E "s/^$figure = ([0-9]+)$/\1/p" "$work/$bench.log")"
+  if [[ -z "$bench_count" ]]; then
+    echo "error: no '$figure' line in the log of $bench" >&2
+    exit 1
+  fi
+  count=$((count + bench_count))
+done
 
 # the bench also runs the rtl around the verilog-a model in ngspice, and its failures add up
 if [[ "$mode" == bench ]]; then
