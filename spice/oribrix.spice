@@ -16,9 +16,12 @@ xhold_t1 TRIM_HELD1 TRIM_IN1 CAPTURE VDDL VSS sg13g2_dlhq_1
 xhold_t0 TRIM_HELD0 TRIM_IN0 CAPTURE VDDL VSS sg13g2_dlhq_1
 
 * the sequencer stays cleared until two falling clock edges after wake, when its supply is up
+* the wake flip-flops are cleared by reset as well, because wake held high through a VDDL
+* ramp otherwise leaves them unknown until the clock has run for two falling edges
 xclock_b CLK_B CLK VDDL VSS sg13g2_inv_1
-xwake_1 WAKE_1 CLK_B VDDL WAKE VDDL VSS sg13g2_dfrbpq_1
-xwake_2 WAKE_SEQ CLK_B WAKE_1 WAKE VDDL VSS sg13g2_dfrbpq_1
+xwake_clear WAKE_CLEAR_N WAKE RST_N VDDL VSS sg13g2_and2_1
+xwake_1 WAKE_1 CLK_B VDDL WAKE_CLEAR_N VDDL VSS sg13g2_dfrbpq_1
+xwake_2 WAKE_SEQ CLK_B WAKE_1 WAKE_CLEAR_N VDDL VSS sg13g2_dfrbpq_1
 
 xseq VDDL_SEQ VSS CLK RST_N WAKE_SEQ RANGE_HELD TRIM_HELD5 TRIM_HELD4 TRIM_HELD3 TRIM_HELD2 TRIM_HELD1 TRIM_HELD0 EN_SEQ RANGE T5 T4 T3 T2 T1 T0 READY_SEQ wake_seq
 
