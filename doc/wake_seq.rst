@@ -105,8 +105,8 @@ Cells on VDDL                       Function
 sg13g2_nand2_1, 7 x sg13g2_dlhq_1   range and trim captured as wake rises, as the input
                                     latches above do, because those lose their contents with
                                     the rail
-sg13g2_inv_1, 2 x sg13g2_dfrbpq_1   wake passed on at the second falling clock edge after it
-                                    rises, and cleared at once when it falls
+sg13g2_inv_1, 2 x sg13g2_dfrbpq_1,  wake passed on at the second falling clock edge after it
+sg13g2_and2_1                       rises, and cleared at once when it falls or rst_n is low
 2 x sg13g2_and2_1                   en and ready gated by that delayed wake
 ==================================  ==========================================================
 
@@ -116,6 +116,57 @@ rises 3.5 to 4.5 us after wake and ready 8.5 to 9.5 us after it, at 1 MHz with t
 settle count. While the rail is off the sequencer's outputs float, and its ready flip-flop can
 pulse as the rail comes up, so en and ready are gated. range_out and trim_out are lost in
 sleep, which does no harm because the bias is off and the next wake loads them again.
+
+Always-on capture
+-----------------
+
+The always-on latches are open while wake or rst_n is low and close as wake rises. The
+sequencer's own latches take their inputs from them and close only when the delayed wake
+rises, 1 to 2 us later. A change of range_in or trim_in in that capture window, or at any
+later time while awake, therefore waits for the next wake. If the always-on latches did not
+close, a change in the window would pass into the sequencer's latches and be applied to the
+present wake, while every change made after the delayed wake would still be held.
+
+The wake flip-flops are cleared by wake and rst_n together, through an sg13g2_and2_1. With
+wake alone on their reset, wake held high while VDDL ramps up leaves them unknown until the
+clock has run for two falling edges. If the clock starts only after reset, the sequencer
+then leaves reset with an unknown wake. In the reset test this left four outputs of the gate
+netlist unknown (en, trim_out[3], trim_out[2] and ready, ready still at the last sample
+24.5 us after reset), and none with the AND gate.
+
+The logic benches simulate these cells around the sequencer with the kit's Verilog models.
+The build reads the kit-cell instances and the sequencer of the subcircuit oribrix in
+spice/oribrix.spice and writes them to build/logic/oribrix_logic.v (``make logic_wrapper``,
+tests/logic/logic_wrapper.py), taking each cell's pin order from the kit's
+sg13g2_stdcell.spice and the sequencer's from build/synth/wake_seq.spice. The file holds the
+module oribrix_logic, around the RTL, and oribrix_logic_gates, around the gate netlist. Its
+ports are the logic pins of oribrix together with en, range and the trim bits that go to the
+core. seq_power and oribrix_core are analog and are left out, so the wrapper's sequencer is
+never switched off and keeps its state in sleep. VDDL and VSS on a logic pin become the
+constants 1 and 0. The kit's Verilog models run without delays here, so the benches check
+function and not the setup and hold times of the latches. The benches stop with an error
+when the wrapper is older than spice/oribrix.spice.
+
+tests/logic/tb_oribrix_logic.sv drives both modules with the same stimulus and checks:
+
+- reset, with every output 0;
+- en at the fourth rising clock edge after wake and ready exactly SETTLE_CYCLES edges later;
+- a range and trim change while awake, held until the next wake;
+- a change 0.55 us after wake, inside the capture window, held until the next wake;
+- a change 2.3 us after wake, after the delayed wake and before en, held until the next wake;
+- wake falling as the clock stops, with en and ready low 1 ns later and 3 us later;
+- at every falling clock edge, no unknown output, ready only with en, range and trim steady
+  while en is high, and the gate netlist's outputs equal to the RTL's.
+
+reset_test.sv holds six copies of the product's logic, RTL and gate netlist each with wake
+low, with wake high from the start and the clock running through reset, and with wake high
+from the start and the clock held low until two periods after rst_n rises. Every register
+starts unknown, as after a VDDL ramp. The test fails on any unknown output bit in reset or
+after it.
+
+The deliberate bug tests/faults/capture_latches_open.patch ties the gates of the seven
+always-on latches to VDDL. The capture-window check then fails on both modules, and every
+other check passes.
 
 Netlists
 --------
@@ -167,15 +218,16 @@ synth/spice_netlist.py.
 Testing
 -------
 
-Both benches run in Icarus Verilog and need the gate netlist built first::
+Both benches run in Icarus Verilog and need the gate netlist and the wrapper of the
+always-on cells built first (``make wake_seq_synth logic_wrapper``)::
 
    bash tests/logic/run.sh bench   # prints failures = N
    bash tests/logic/run.sh reset   # prints unknown_outputs = N
 
 The runner compiles in $SIGNOFF_DIR when it is set and in a temporary folder
 otherwise. It exits non-zero, without a figure, when iverilog or vvp is
-missing, when the netlist has not been built or when a compile or simulation
-fails. Icarus 13 or later is required, because Icarus 12 leaves the delayed
+missing, when the netlist or the wrapper has not been built, when the wrapper
+is older than spice/oribrix.spice or when a compile or simulation fails. Icarus 13 or later is required, because Icarus 12 leaves the delayed
 nets of the kit's timing checks undriven and every netlist flip-flop then
 reads z.
 
@@ -201,12 +253,17 @@ change while enabled. The bench checks:
 failures counts the failed checks over both designs. Each failure is printed
 on a line starting with FAIL.
 
-tests/logic/reset_test.sv starts four designs (RTL and netlist, with wake low
-and with wake high through reset) from an unknown register state, and drives
-rst_n and wake from unknown to their reset values at 10 ns. Outputs are
-sampled before the first clock edge, during reset, just after release, three
-clock edges later and ten clock edges later. unknown_outputs counts the
-output bits that were x or z in any sample.
+The bench also runs tests/logic/tb_oribrix_logic.sv on the always-on cells
+around the sequencer (see Always-on capture), and its failures add up with
+those above.
+
+tests/logic/reset_test.sv starts four designs of the sequencer alone (RTL and
+netlist, with wake low and with wake high through reset) and the six copies of
+the product's logic from an unknown register state, and drives rst_n and wake
+from unknown to their reset values at 10 ns. Outputs are sampled before the
+first clock edge, during reset, just after release, two periods later as the
+late clock starts, and then three, thirteen and twenty-three clock edges after
+that. unknown_outputs counts the output bits that were x or z in any sample.
 
 Results
 -------
@@ -214,8 +271,9 @@ Results
 =============================================  ==============================================
 Run                                            Result
 =============================================  ==============================================
-tests/logic/run.sh bench, Icarus 13.0          failures = 0 over 137 checks
-tests/logic/run.sh reset, Icarus 13.0          unknown_outputs = 0
+tests/logic/run.sh bench, Icarus 13.0          failures = 0 over 137 checks of the sequencer
+                                               alone and 119 of the product's logic
+tests/logic/run.sh reset, Icarus 13.0          unknown_outputs = 0 over ten designs
 ngspice 45, wake_seq.spice, tt, 1.2 V, 27 C    see below
 =============================================  ==============================================
 

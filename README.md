@@ -54,7 +54,7 @@ RANGE_IN and TRIM_IN are held in latches that close when WAKE rises, so a change
 
 Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size beside the device, and the build netlists those schematics with xschem into build/xschem/. The drawings are the sources: the symbols beside them set the order of each subcircuit's ports. Repeated units (the DAC's units and diode, the legs' sections, the copies of I_REF and I_DREF, Q2) are xschem instance arrays, and each element netlists as its own instance so that it takes its own mismatch draw. doc/ptat_core.png is the PTAT core's sheet, rendered in batch by `make pictures` (xschem's SVG export and rsvg-convert from Debian's librsvg2-bin). trim_dac is also drawn, as a common-centroid array, by the Magic script layout/trim_dac.tcl, which `make layout` runs into build/layout/trim_dac.gds. The 32 diode units and the six groups share one centre in a 5 by 19 array with a ring of dummy units. The configuration signoff/trim_dac.toml holds its DRC, LVS and the DNL row on the extracted array alone, and in signoff/oribrix.toml every bench simulates the extracted array. doc/trim_dac_layout.png is rendered from the GDS by layout/render.py (`make pictures`).
 
-The SPICE levels above them are spice/ctat_gen.spice, spice/oribrix_core.spice and spice/oribrix.spice. rtl/wake_seq.sv is synthesised by Yosys to sg13g2_stdcell and written as SPICE, so the whole-circuit bench runs it at transistor level. spice/oribrix.spice also places the kit cells that stay on VDDL around the switched sequencer: seven latches for range and trim, two flip-flops that delay WAKE to the sequencer by two falling clock edges, and AND gates on EN and READY.
+The SPICE levels above them are spice/ctat_gen.spice, spice/oribrix_core.spice and spice/oribrix.spice. rtl/wake_seq.sv is synthesised by Yosys to sg13g2_stdcell and written as SPICE, so the whole-circuit bench runs it at transistor level. spice/oribrix.spice also places the kit cells that stay on VDDL around the switched sequencer: seven latches for range and trim, two flip-flops that delay WAKE to the sequencer by two falling clock edges and are cleared while WAKE or RST_N is low, and AND gates on EN and READY. The logic benches simulate these cells around the sequencer, in Verilog written from spice/oribrix.spice by the build.
 
 ## Behavioural model
 
