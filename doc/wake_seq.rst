@@ -105,8 +105,8 @@ Cells on VDDL                       Function
 sg13g2_nand2_1, 7 x sg13g2_dlhq_1   range and trim captured as wake rises, as the input
                                     latches above do, because those lose their contents with
                                     the rail
-sg13g2_inv_1, 2 x sg13g2_dfrbpq_1,  wake passed on at the second falling clock edge after it
-sg13g2_and2_1                       rises, and cleared at once when it falls or rst_n is low
+2 x sg13g2_inv_1,                   wake passed on at the second falling clock edge after it
+2 x sg13g2_dfrbpq_1                 rises, and cleared at once when it falls or rst_n is low
 2 x sg13g2_and2_1                   en and ready gated by that delayed wake
 ==================================  ==========================================================
 
@@ -127,12 +127,13 @@ later time while awake, therefore waits for the next wake. If the always-on latc
 close, a change in the window would pass into the sequencer's latches and be applied to the
 present wake, while every change made after the delayed wake would still be held.
 
-The wake flip-flops are cleared by wake and rst_n together, through an sg13g2_and2_1. With
+The wake flip-flops are cleared by wake and rst_n together. Their reset is the inverse of
+the latches' open signal, the NAND of wake and rst_n, taken through an sg13g2_inv_1. With
 wake alone on their reset, wake held high while VDDL ramps up leaves them unknown until the
 clock has run for two falling edges. If the clock starts only after reset, the sequencer
 then leaves reset with an unknown wake. In the reset test this left four outputs of the gate
 netlist unknown (en, trim_out[3], trim_out[2] and ready, ready still at the last sample
-24.5 us after reset), and none with the AND gate.
+24.5 us after reset), and none with the combined clear.
 
 The logic benches simulate these cells around the sequencer with the kit's Verilog models.
 The build reads the kit-cell instances and the sequencer of the subcircuit oribrix in

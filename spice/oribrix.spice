@@ -16,10 +16,11 @@ xhold_t1 TRIM_HELD1 TRIM_IN1 CAPTURE VDDL VSS sg13g2_dlhq_1
 xhold_t0 TRIM_HELD0 TRIM_IN0 CAPTURE VDDL VSS sg13g2_dlhq_1
 
 * the sequencer stays cleared until two falling clock edges after wake, when its supply is up
-* the wake flip-flops are cleared by reset as well, because wake held high through a VDDL
-* ramp otherwise leaves them unknown until the clock has run for two falling edges
+* the wake flip-flops are cleared by reset as well, through the inverse of CAPTURE, because
+* wake held high through a VDDL ramp otherwise leaves them unknown until the clock has run
+* for two falling edges
 xclock_b CLK_B CLK VDDL VSS sg13g2_inv_1
-xwake_clear WAKE_CLEAR_N WAKE RST_N VDDL VSS sg13g2_and2_1
+xwake_clear WAKE_CLEAR_N CAPTURE VDDL VSS sg13g2_inv_1
 xwake_1 WAKE_1 CLK_B VDDL WAKE_CLEAR_N VDDL VSS sg13g2_dfrbpq_1
 xwake_2 WAKE_SEQ CLK_B WAKE_1 WAKE_CLEAR_N VDDL VSS sg13g2_dfrbpq_1
 
