@@ -324,6 +324,32 @@ Three attempts led to this circuit.
    (5.0 us) on the trapezoidal method, at clock edges, and runs to its end at every corner
    on gear integration, so the top deck sets method=gear as the start-up deck does.
 
+Clear of the wake flip-flops
+----------------------------
+
+The two wake flip-flops were reset by WAKE alone. With WAKE high through a VDDL ramp and the
+clock started only after reset, the gate netlist then left reset with an unknown delayed wake,
+and the reset test found en, trim_out[3], trim_out[2] and ready unknown. They are now cleared
+by WAKE and RST_N together. The first version used an sg13g2_and2_1 on WAKE and RST_N, and
+the whole-circuit bench at tt stopped at 13.5 us, 1.7 ns into a clock edge, with a time step
+too small in the bench's clock driver (xdclk.xbuf.net1). The clear now comes from CAPTURE, the
+NAND of WAKE and RST_N that opens the range and trim latches, through an sg13g2_inv_1, and the
+bench ran to its end.
+
+=========================  ==============  ==============  ==============
+tt, schematic              Before          AND gate        Inverter
+=========================  ==============  ==============  ==============
+Leg error at ready         0.378%          stopped         0.378%
+Ready margin               1.381 us        stopped         1.381 us
+Highest npn13G2 VCE        0.712 V         stopped         0.712 V
+READY asleep               0.0465 V        stopped         0.0465 V
+Sleep current at 125 C     0.1319 uA       0.1356 uA       0.1346 uA
+=========================  ==============  ==============  ==============
+
+The figures are from ``signoff sim signoff/oribrix.toml top --corner tt`` and ``signoff sim
+signoff/oribrix.toml sleep --corner tt``, before the change on revision ac49505 and after
+it. ss_cold and ff_hot were not run with the new clear.
+
 Start-up bench on gear integration
 ----------------------------------
 
