@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before design, by hand calculation and
-from the kit's model cards. A second reading of the plan added S1 to S3, and the review of
-the first circuit added R13 onward. Each row gives the failing case, its severity, the fix
-in the design and the bench or run that covers it. Rows whose bench is not built yet say so.
+from the kit's model cards. A second reading of the plan added S1 to S3, the review of the
+first circuit added R13 to R30, and the review of the whole build R31 to R36. Each row gives
+the failing case, its severity, the fix in the design and the bench or run that covers it.
+Rows whose bench is not built yet say so.
 
 .. list-table::
    :header-rows: 1
@@ -301,3 +302,78 @@ in the design and the bench or run that covers it. Rows whose bench is not built
      - Rendered again by ``make pictures`` from the drawing as it is. Every committed picture is
        rendered again, by its generator, in the commit that changes its source.
      - ``make pictures``; the picture committed with its source.
+   * - R31
+     - The always-on latches that capture range and trim as WAKE rises were checked by no
+       figure: the whole-circuit bench changed the code after both sets of latches had closed,
+       and a copy with the latches held open passed every bench. The wake flip-flops were
+       cleared by WAKE alone, so WAKE held high through a VDDL ramp left them unknown until the
+       clock had run.
+     - serious
+     - The wake flip-flops are cleared by WAKE and RST_N together (the inverse of the latches'
+       open signal). The logic and reset benches hold the always-on cells around the sequencer,
+       written at build time from spice/oribrix.spice as Verilog with the kit's cell models, and
+       check a change inside the capture window and WAKE high through a VDDL ramp. The
+       whole-circuit bench changes range and trim half a microsecond into each wake, before the
+       sequencer's own capture, and again while awake, and reads each wake's applied range and
+       code from the legs (project row ``wake_capture``).
+     - ``logic`` and ``reset``; the fault capture_latches_open (the latches' gates tied to
+       VDDL), caught by the logic bench; ``top`` at every corner, with 0 capture errors and the
+       code read within 2.4 codes of the captured one (``signoff sim signoff/oribrix.toml top
+       --corner tt,ss_cold,ff_hot``).
+   * - R32
+     - The highest leg voltage of the operating range was never simulated: an 11.5 kOhm gauge
+       at full strain, 125 C and the high range puts the legs at about 1.52 V, and 1.65 V at the
+       wake's overshoot, above the 1.4 V that the compliance bench reached.
+     - serious
+     - Compliance is swept to 1.7 V and gives a second figure with a project row
+       (``compliance_peak``, 0.2%), the specification's 0 to 1.4 V figure unchanged. The wake
+       bench runs code 57 on an 11.5 kOhm gauge at full strain and code 32 on 8.5 kOhm at full
+       strain, and the whole-circuit bench runs on 11.5 kOhm at full strain.
+     - ``compliance`` at every corner: 0.027% at worst from 0 to 1.7 V, 0.023% from 0 to 1.4 V
+       (``signoff sim signoff/oribrix.toml compliance --corner tt,ss_cold,ff_hot``); ``wake``
+       and ``top`` at every corner.
+   * - R33
+     - signoff/trim_dac.toml judged its DNL row with the whole-core bench, whose other leaves are
+       schematics, so the row could not be met on the array, and it ran at tt alone.
+     - serious
+     - bench/dac_array.sp holds the drawn array alone: I_DREF and the fast-start sink come from
+       sources with the summing mirror's output resistance and capacitance, measured on the
+       schematic at tt (bench/dref_port.sp), the switch gates from sources at the level
+       shifters' levels with 5 ns edges, and the output from leg B's current into 10 kOhm and
+       10 pF. The configuration lists only the array, and its rows run at every corner in both
+       ranges with monotonicity.
+     - ``signoff run signoff/trim_dac.toml``: SIGNOFF PASS, DNL 0.183 LSB at worst (ss_cold,
+       low range, sample 8) and smallest step 0.831 LSB. I_DREF is fed at its tt value at every
+       corner; the whole-core DNL rows of signoff/oribrix.toml cover the corner currents.
+   * - R34
+     - A whole CI run took 185 CPU minutes, more than 90 of the 120 minutes that a two-core
+       machine may take.
+     - serious
+     - Cheaper decks for the same figures, every row, corner, range, sample and fault kept:
+       bit weights from a staircase that switches each bit once, one temperature sweep a case
+       started from a known solution, larger largest steps where the deck allows them, a
+       shorter whole-circuit run and sleep wake. The design notes give the attempts.
+     - the user and system time of a clean-clone .ci/run, in the README.
+   * - R35
+     - The model's agreement mostly retested its fit: most check temperatures were fit
+       temperatures, leg A at the check codes was the circuit state of code 0, one gauge and one
+       wake were used, and the wake was fitted and compared on the same waveform.
+     - moderate
+     - Every transistor sweep runs one grid of 23 temperatures, the fit uses every other point
+       from 27 C and the checks the points between them; the checks are code 9 on 8.5 kOhm and
+       code 57 on 11.5 kOhm at full strain, in both ranges; the wake is fitted at code 57 in
+       each range and checked on a high-range wake at code 9 on 11.5 kOhm at full strain, with a
+       project row on the settling difference (``model_settling``, 0.5 us).
+     - ``model`` at every corner: leg error 0.017% at worst, settling difference 0.046 us at
+       worst (ff_hot) (``signoff sim signoff/oribrix.toml model --corner tt,ss_cold,ff_hot``).
+       Each corner is checked at its own supply only.
+   * - R36
+     - The DNL is built from six bit weights, and their additivity was printed but bounded by no
+       row.
+     - moderate
+     - A project row of 0.1 LSB on ``dnl.additivity_lsb`` at every corner, range and sample.
+       The staircase now reads codes 31 and 15 against the weights taken with the upper bits
+       on, and holds each code for 4 us, because 1.4 us left 0.09 LSB of settling in the
+       figure (design notes).
+     - ``dnl``: 0.0027 LSB at worst at tt over two samples and both ranges (``signoff sim
+       signoff/oribrix.toml dnl --corner tt --samples 2``).
