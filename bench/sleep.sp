@@ -11,13 +11,13 @@ vddl VDDL 0 {vddl}
 * the bench's own logic, so that only the circuit's supply current is counted
 vddl_logic VDDL_LOGIC 0 {vddl}
 
-* high-range wake at 3 us; at 13 us wake falls and the last clock edge has passed
-vclk clk_s 0 pwl(0 0 0.5u 0 0.505u {vddl} 1u {vddl} 1.005u 0 1.5u 0 1.505u {vddl} 2u {vddl} 2.005u 0
-+ 2.5u 0 2.505u {vddl} 3u {vddl} 3.005u 0 3.5u 0 3.505u {vddl} 4u {vddl} 4.005u 0 4.5u 0 4.505u {vddl}
-+ 5u {vddl} 5.005u 0 5.5u 0 5.505u {vddl} 6u {vddl} 6.005u 0 6.5u 0 6.505u {vddl} 7u {vddl} 7.005u 0
-+ 7.5u 0 7.505u {vddl} 8u {vddl} 8.005u 0 8.5u 0 8.505u {vddl} 9u {vddl} 9.005u 0 9.5u 0 9.505u {vddl}
-+ 10u {vddl} 10.005u 0 10.5u 0 10.505u {vddl} 11u {vddl} 11.005u 0 11.5u 0 11.505u {vddl} 12u {vddl} 12.005u 0
-+ 12.5u 0 12.505u {vddl} 13u {vddl} 13.005u 0)
+* the clock from 2.5 us, a high-range wake at 3 us; at 13 us wake falls and the last clock
+* edge has passed
+vclk clk_s 0 pwl(0 0 2.5u 0 2.505u {vddl} 3u {vddl} 3.005u 0 3.5u 0 3.505u {vddl} 4u {vddl} 4.005u 0
++ 4.5u 0 4.505u {vddl} 5u {vddl} 5.005u 0 5.5u 0 5.505u {vddl} 6u {vddl} 6.005u 0 6.5u 0 6.505u {vddl}
++ 7u {vddl} 7.005u 0 7.5u 0 7.505u {vddl} 8u {vddl} 8.005u 0 8.5u 0 8.505u {vddl} 9u {vddl} 9.005u 0
++ 9.5u 0 9.505u {vddl} 10u {vddl} 10.005u 0 10.5u 0 10.505u {vddl} 11u {vddl} 11.005u 0 11.5u 0 11.505u {vddl}
++ 12u {vddl} 12.005u 0 12.5u 0 12.505u {vddl} 13u {vddl} 13.005u 0)
 vrst rst_s 0 pwl(0 0 1u 0 1.005u {vddl})
 vwake wake_s 0 pwl(0 0 3u 0 3.005u {vddl} 13u {vddl} 13.005u 0)
 vrange range_s 0 {vddl}
