@@ -99,16 +99,16 @@ In the whole circuit (spice/oribrix.spice) the sequencer runs from VDDL_SEQ, a r
 seq_power cell switches off while wake is low. Its cells leak 1.89 uA at ff_hot, and none of
 its state is needed in sleep. A few kit cells stay on the always-on VDDL around it.
 
-==================================  ==========================================================
-Cells on VDDL                       Function
-==================================  ==========================================================
-sg13g2_nand2_1, 7 x sg13g2_dlhq_1   range and trim captured as wake rises, as the input
-                                    latches above do, because those lose their contents with
-                                    the rail
-2 x sg13g2_inv_1,                   wake passed on at the second falling clock edge after it
-2 x sg13g2_dfrbpq_1                 rises, and cleared at once when it falls or rst_n is low
-2 x sg13g2_and2_1                   en and ready gated by that delayed wake
-==================================  ==========================================================
+=====================================  ==========================================================
+Cells on VDDL                          Function
+=====================================  ==========================================================
+sg13g2_nand2_1, 7 x sg13g2_dlhq_1      range and trim captured as wake rises, as the input
+                                       latches above do, because those lose their contents with
+                                       the rail
+2 x sg13g2_inv_1, 2 x sg13g2_dfrbpq_1  wake passed on at the second falling clock edge after it
+                                       rises, and cleared at once when it falls or rst_n is low
+2 x sg13g2_and2_1                      en and ready gated by that delayed wake
+=====================================  ==========================================================
 
 The sequencer sees only the delayed wake, so it stays cleared until its rail is up. The rail
 is up about 0.1 us after wake, and the delayed wake follows 1 to 2 us after it. en therefore
