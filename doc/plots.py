@@ -68,8 +68,10 @@ def leg_current(run, out, corners):
 def span_curve(folder):
     temperature, zero = span.bridge_output(needed(folder, "zero.raw"), "v(leg_a)", "v(leg_b)")
     _, full = span.bridge_output(needed(folder, "full.raw"), "v(leg_a)", "v(leg_b)")
-    reference = np.interp(27, temperature, full - zero)
-    return temperature, 100 * ((full - zero) / reference - 1)
+    order = np.argsort(temperature)
+    temperature, output = temperature[order], (full - zero)[order]
+    reference = np.interp(27, temperature, output)
+    return temperature, 100 * (output / reference - 1)
 
 
 # span error against temperature, nominal at each corner and the mismatch samples at tt
