@@ -485,3 +485,69 @@ same 8 us after the same 6 us of sleep (0.646 uA at ff_hot, 0.132 uA at tt and 0
 ss_cold, as before, ``signoff sim signoff/oribrix.toml sleep --corner tt,ss_cold,ff_hot``).
 The start-up deck keeps a largest step of 200 ns, with which it ran to its end at every
 corner and gave a current ratio of 1.00 in each.
+
+CI cost
+-------
+
+A whole CI run of 8569211 took 185 CPU minutes (user and system) on 8 cores, against 100
+CPU minutes, because a CI machine may have two cores. Most of the time went into ngspice's
+operating points and into the edges of logic signals: every dc analysis and every transient
+starts with gmin stepping (about 600 to 1,100 Newton iterations, 2 to 4 s), and every clock or
+code edge costs about 80 time points in the core and about 100 in the whole circuit. The
+figures of each bench were kept, and every row, corner, range, sample and fault stays. Three
+attempts were made.
+
+1. Larger largest time steps. The start-up deck took 3,900 time points instead of 15,800
+   with a 200 ns step and gave a current ratio of 1.00 at every corner. The wake deck with a
+   50 ns step moved the high-range overshoot at tt from 8.19% to 7.93%, a figure that must not
+   read low, so it keeps 10 ns. The sleep deck with 100 ns stopped at ff_hot (see above). The
+   whole-circuit deck with 100 ns and 250 ns was slower than with 20 ns: after 9 minutes it had
+   reached 18 us of 50 us, against the whole 50 us in 10.6 minutes.
+2. Cheaper decks for the same figures. The bit weights come from a staircase that switches
+   each bit once (8 code changes in place of 18, 13 s a run against 23 s), the trim search's
+   staircase stops at code 63, and its two temperature sweeps a case start at 27 C from the
+   staircase's last solution as nodesets, with no gmin stepping (10 s against 29 s). The span
+   deck sweeps from 125 C down in 5 C steps, where each point converges from the last (10 s
+   against 16 s). The model bench fits and checks on one grid of temperatures (2.2 CPU
+   minutes a corner against 3.0). The sleep deck's wake is 3 us shorter with the clock
+   started 0.5 us before it. The whole-circuit deck, shortened to 44.5 us, ran at every
+   corner, but once the wake flip-flops were cleared by RST_N as well it stopped at ss_cold
+   40.5 us into the run with a time step too small in Q1, and so did the same deck with
+   maxord=3 (at 40.5 us) and with a 10 ns step (at 4.5 us). The 50 us deck runs to its end at
+   every corner with the new clear, so it is kept.
+3. A looser tolerance for the whole-circuit deck, whose gear integration makes it the
+   largest item (about 10 CPU minutes a corner). With reltol=1e-3 on that deck alone it
+   stopped with a time step too small at the first wake, 4.0 us into the run, so the
+   options stay as they are.
+
+The CI run of de529ea (``.ci/run`` on a clean clone, HOME unset) took 142.9 CPU minutes
+(141.4 user and 1.5 system) and 22.8 minutes of wall time on 8 cores, and every
+configuration ended SIGNOFF PASS. The CPU time of each bench below is the sum of its runs'
+durations, from the first to the last file of each run folder, which agrees with the total
+to within a minute because every run is one ngspice thread.
+
+=====================================  ======  ===========
+Bench                                  Runs    CPU minutes
+=====================================  ======  ===========
+top (gear integration)                 3       36.6
+trim                                   60      27.9
+dnl                                    60      20.1
+span                                   52      14.5
+sleep                                  3       8.5
+wake                                   6       8.0
+model                                  3       7.3
+model, fault hot_copy_full_width       3       6.9
+trim_dac.toml, dnl on the array        60      3.7
+startup                                3       3.5
+startup, fault ptat_startup_gate...    3       2.4
+flow                                   1       1.2
+supply, compliance, loop               8       1.2
+logic, reset and their faults          4       0.1
+=====================================  ======  ===========
+
+The runs are slower with eight in parallel than alone: the trim and dnl decks took 23 and
+13.5 CPU seconds a run alone at tt, and 28 and 20 in the CI run, and the whole-circuit deck
+10.6 CPU minutes alone at tt against 12.2 a corner in the CI run. The 100 CPU minutes are
+not met. The whole-circuit bench, the trim search and the DNL staircase hold two thirds of
+the time, each in logic edges and operating points that the figures need, so the row stays
+listed in signoff/pending with its figure.

@@ -6,9 +6,9 @@ Oribrix is a temperature-compensating excitation current source for a two-elemen
 
 - Two current legs of 25 uA or 100 uA, selected by RANGE_IN
 - Bridge span error within 0.7% over -40 to 125 C before trim, at every corner
-- Trim of leg B from -2.8% to +2.6% of leg A in steps of 0.1%
+- Trim of leg B from -2.8% to +2.7% of leg A in steps of 0.1%
 - Legs within 0.1% of final within 4.2 us of enable, READY five clocks after enable
-- Power-down current of 0.65 uA at most at 125 C, both supplies, with the sequencer's supply switched off
+- Power-down current of 0.66 uA at most at 125 C, both supplies, with the sequencer's supply switched off and the clock stopped
 - 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic supply
 - Verilog-A model for OpenVAF, for a user's top level
 
@@ -25,7 +25,7 @@ The PTAT core (a delta-VBE cell on npn13G2 over rppd) and the CTAT generator (VB
 | RANGE_IN | input | VDDL | 0 for 25 uA, 1 for 100 uA a leg |
 | TRIM_IN[5:0] | input | VDDL | trim code, 32 is zero trim |
 | READY | output | VDDL | high once the legs have settled |
-| LEG_A, LEG_B | output | VDD | currents into the gauge, 0 to 1.4 V |
+| LEG_A, LEG_B | output | VDD | currents into the gauge, 0 to 1.7 V |
 
 ## Operating conditions
 
@@ -34,49 +34,54 @@ The PTAT core (a delta-VBE cell on npn13G2 over rppd) and the CTAT generator (VB
 | VDD | 3.0 | 3.3 | 3.6 | V |
 | VDDL | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -40 | 27 | 125 | C |
-| Leg voltage (LEG_A, LEG_B) | 0 | | 1.4 | V |
+| Leg voltage (LEG_A, LEG_B), with the wake's overshoot | 0 | | 1.7 | V |
 | Gauge resistance | 8.5 | 10 | 11.5 | kOhm |
 | Gauge mismatch covered by trim | -2.4 | | 2.4 | % |
 | CLK frequency | | 1 | | MHz |
 
+The gauge's 11.5 kOhm end at full strain and 125 C puts the legs at about 1.52 V in the high range, and the wake's overshoot at about 1.65 V, both inside the 1.7 V to which the leg current is specified below. The specification's compliance row is held from 0 to 1.4 V, and the project's row from 0 to 1.7 V.
+
 ## Electrical characteristics
 
-Every figure is from the CI run of revision 86391eb (`.ci/run` on a clean clone), before trim unless the row says otherwise. "Transistors" means the drawn xschem schematics of every leaf with the trim DAC extracted from its drawn layout. Minimum and maximum are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives) and over the mismatch samples where the row has them. The typical column is tt without mismatch.
+Every figure is from the CI run of revision de529ea (`.ci/run` on a clean clone), before trim unless the row says otherwise. "Transistors" means the drawn xschem schematics of every leaf with the trim DAC extracted from its drawn layout. Minimum and maximum are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives) and over the mismatch samples where the row has them. The typical column is tt without mismatch.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Leg current, low range | 27 C, code 32, 8.5 kOhm | 22.8 | 25.1 | 27.9 | uA | transistors, span bench |
-| Leg current, high range | 27 C, code 32, 8.5 kOhm | 91.3 | 100.2 | 111.4 | uA | transistors, span bench |
-| Leg error against nominal at READY | tt, code 32, both ranges | | 0.38 | | % | transistors, top bench |
-| Bridge span error, -40 to 125 C | before trim, both ranges, 8.5 and 11.5 kOhm | | 0.59 | 0.67 | % | transistors, span bench |
-| Bridge span error under mismatch | tt, 40 samples, before trim | 0.30 | | 0.89 | % | transistors, span bench |
+| Leg current, high range | 27 C, code 32, 8.5 kOhm | 91.3 | 100.2 | 111.5 | uA | transistors, span bench |
+| Leg error against nominal at READY | tt, code 32, both ranges, 11.5 kOhm at full strain | | 0.38 | | % | transistors, top bench |
+| Bridge span error, -40 to 125 C | before trim, both ranges, 8.5 and 11.5 kOhm | | 0.65 | 0.68 | % | transistors, span bench |
+| Bridge span error under mismatch | tt, 40 samples, before trim | 0.38 | | 0.90 | % | transistors, span bench |
 | Trim step (LSB) | against leg A, under mismatch | 0.100 | | 0.105 | % | extracted array, dnl bench |
 | Trim reach, code 0 | against leg A | -3.72 | | -2.81 | % | extracted array, dnl bench |
-| Trim reach, code 63 | against leg A | 2.66 | | 3.76 | % | extracted array, dnl bench |
-| DNL | under mismatch, both ranges | | | 0.30 | LSB | extracted array, dnl bench |
-| Smallest code step | under mismatch | 0.70 | | | LSB | extracted array, dnl bench |
-| Imbalance left by the code search | 27 C, gauge mismatch +/-2.4% | | | 0.054 | % | transistors, after trim |
+| Trim reach, code 63 | against leg A | 2.67 | | 3.77 | % | extracted array, dnl bench |
+| DNL | under mismatch, both ranges, in the core | | | 0.25 | LSB | extracted array, dnl bench |
+| DNL | under mismatch, both ranges, the array alone | | | 0.18 | LSB | extracted array, trim_dac configuration |
+| Smallest code step | under mismatch, in the core | 0.75 | | | LSB | extracted array, dnl bench |
+| Additivity of the bit weights | codes 31 and 15, under mismatch | | | 0.005 | LSB | extracted array, dnl bench |
+| Imbalance left by the code search | 27 C, gauge mismatch +/-2.4% | | | 0.053 | % | transistors, after trim |
 | Imbalance drift, -40 to 125 C | trimmed at 27 C, under mismatch | | | 0.059 | % | transistors, after trim |
-| Settling to 0.1% after enable | codes 32 and 57, and 50 C | | 3.61 | 4.21 | us | transistors, wake bench |
+| Settling to 0.1% after enable | codes 32 and 57 on 8.5 and 11.5 kOhm at full strain, and 50 C | | 3.61 | 4.22 | us | transistors, wake bench |
 | Overshoot at wake | both ranges | | 8.2 | 9.0 | % | transistors, wake bench |
 | READY margin after settling | every wake of the top bench | 0.78 | 1.38 | | us | transistors, top bench |
 | Leg current change, 0 to 1.4 V | high range | | 0.021 | 0.023 | % | transistors, compliance bench |
-| Supply current beyond the legs | tt, low range and high range | | 32.3 / 44.7 | | uA | transistors, supply bench |
-| Power-down current, 125 C | both supplies | 0.029 | 0.13 | 0.65 | uA | transistors, sleep bench |
+| Leg current change, 0 to 1.7 V | high range | | 0.026 | 0.027 | % | transistors, compliance bench |
+| Supply current beyond the legs | tt, low range and high range, core and level shifters | | 32.3 / 44.7 | | uA | transistors, supply bench |
+| Power-down current, 125 C | both supplies, clock stopped | 0.030 | 0.13 | 0.66 | uA | transistors, sleep bench |
 | CTAT loop phase margin | | 67.7 | 71.3 | 79.7 | deg | transistors, loop bench |
 | npn13G2 collector-emitter voltage | every state of the top bench | | 0.71 | 0.80 | V | transistors, top bench |
 
-Most of the power-down current at ff_hot (0.62 uA) is the leakage from VDDL of the always-on latches and flip-flops beside the switched sequencer. The stretch targets of 1% span error and 2 us settling are printed in CI. The span error holds the 1% stretch target without mismatch (0.67%), and settling misses the 2 us stretch target at every corner.
+Most of the power-down current at ff_hot (0.64 uA) is the leakage from VDDL of the always-on latches and flip-flops beside the switched sequencer. The sleep bench stops the clock as WAKE falls, so the figure holds for a stopped clock. The supply figure holds the analog core with its level shifters, and leaves out the sequencer and the always-on cells, which draw from VDDL while awake and were not measured. The stretch targets of 1% span error and 2 us settling are printed in CI. The span error holds the 1% stretch target without mismatch (0.68%), and settling misses the 2 us stretch target at every corner.
 
 ![Leg A current against its nominal value over temperature, both ranges, three corners](leg_current.png)
 
 ![Span error over temperature, three corners and the mismatch samples at tt](span_error.png)
 
-![DNL against code, ten mismatch samples of the extracted array at tt, low range](dnl.png)
+![DNL against code, ten mismatch samples of the extracted array alone at tt, low range](dnl.png)
 
-![Wake transient at code 57, tt, both ranges](wake.png)
+![Wake transient at code 57 on an 11.5 kOhm gauge at full strain, tt, both ranges](wake.png)
 
-![Leg current change against leg voltage, high range, three corners](compliance.png)
+![Leg current change against leg voltage to 1.7 V, high range, three corners](compliance.png)
 
 ![The drawn trim DAC array](trim_dac_layout.png)
 
@@ -84,7 +89,7 @@ The curves are drawn by `make plots RUN=<signoff run folder>` (doc/plots.py) fro
 
 ## Trim procedure
 
-The trim corrects the gauge's resistor mismatch at 27 C. With the bridge unstrained, the code is searched for the least bridge output, and the code is then held by the user's logic and applied at every wake through TRIM_IN. Code 32 is zero trim. Each step moves leg B by 0.1% of leg A, so codes 8 and 56 cover a mismatch of -2.4% and +2.4%. The trim bench searches the code from the six bit weights measured at 27 C, which leaves at most 0.054% of imbalance, and the trimmed imbalance then drifts by at most 0.059% over -40 to 125 C.
+The trim corrects the gauge's resistor mismatch at 27 C. With the bridge unstrained, the code is searched for the least bridge output, and the code is then held by the user's logic and applied at every wake through TRIM_IN. Code 32 is zero trim. Each step moves leg B by 0.1% of leg A, so codes 8 and 56 cover a mismatch of -2.4% and +2.4%. The trim bench searches the code from the six bit weights measured at 27 C, which leaves at most 0.053% of imbalance, and the trimmed imbalance then drifts by at most 0.059% over -40 to 125 C.
 
 ## Wake timing
 
@@ -93,19 +98,19 @@ The trim corrects the gauge's resistor mismatch at 27 C. With the bridge unstrai
 | WAKE rises | 0 |
 | Sequencer's supply up | about 0.1 us |
 | EN rises, range and trim applied | 3.5 to 4.5 us |
-| Legs within 0.1% of final | 4.2 us after EN at worst |
+| Legs within 0.1% of final | 4.22 us after EN at worst |
 | READY rises | five CLK edges after EN, 8.5 to 9.5 us |
 | WAKE falls | EN and READY fall within gate delays, with or without CLK |
 
-The times hold for the 1 MHz clock. The sequencer sees WAKE two falling CLK edges late, so that its supply is up before its clear ends, and EN rises at the third rising edge after that. RANGE_IN and TRIM_IN are captured as WAKE rises, and a change after that, before EN or while awake, takes effect at the next wake. doc/wake_seq.rst describes the sequencer.
+The times hold for the 1 MHz clock. The sequencer sees WAKE two falling CLK edges late, so that its supply is up before its clear ends, and EN rises at the third rising edge after that. RANGE_IN and TRIM_IN are captured as WAKE rises, and a change after that, before EN or while awake, takes effect at the next wake. The wake flip-flops and the sequencer are cleared while WAKE or RST_N is low, so WAKE held high through a VDDL ramp leaves no unknown state once RST_N has been low. doc/wake_seq.rst describes the sequencer.
 
 ## Model
 
-model/oribrix.va is a Verilog-A view of the whole source for OpenVAF with the ports of oribrix_core (VDD, VDDL, VSS, EN, RANGE, TRIM0 to TRIM5, LEG_A, LEG_B). It is compiled with `openvaf model/oribrix.va -o oribrix.osdi` and loaded in ngspice with `osdi oribrix.osdi`, then instantiated as a device with a `.model NAME oribrix_va` card. Its defaults are the fit at the typical corner, and the model bench writes the fitted card of each corner (oribrix_fit.mod in its run folder). In the CI run it agreed with the transistors within 0.020% over -40 to 125 C on codes and strains that the fit did not use. The model carries no mismatch and no layout effect.
+model/oribrix.va is a Verilog-A view of the whole source for OpenVAF with the ports of oribrix_core (VDD, VDDL, VSS, EN, RANGE, TRIM0 to TRIM5, LEG_A, LEG_B). It is compiled with `openvaf model/oribrix.va -o oribrix.osdi` and loaded in ngspice with `osdi oribrix.osdi`, then instantiated as a device with a `.model NAME oribrix_va` card. Its defaults are the fit at the typical corner, and the model bench writes the fitted card of each corner (oribrix_fit.mod in its run folder). In the CI run it agreed with the transistors within 0.017% over -40 to 125 C at temperatures, codes and gauges that the fit did not use, and its settling to 0.1% on a high-range wake that the fit did not use came within 0.046 us of the transistors'. The model carries no mismatch and no layout effect.
 
 ## Open rows
 
 | Row | Figure | Reason |
 |---|---|---|
-| DNL on the DAC's own configuration | met at 0.27 LSB | counted as open because the other leaf cells in its bench stay schematics |
-| Wake overshoot at the crossings | 11.44% at ss, 3.6 V, VDDL 1.08 V, -40 C, high range | above the project's 10% row at three crossings (doc/crossings.rst); the CI corners give 9.0% at worst |
+| Wake overshoot at the crossings | 11.44% at ss, 3.6 V, VDDL 1.08 V, -40 C, high range | above the project's 10% row at three crossings (doc/crossings.rst); the CI corners give 9.0% at worst, and the legs hold their current to 1.7 V |
+| CI cost | 142.9 CPU minutes | above the 100 CPU minutes of a two-core CI machine after three attempts (doc/design_notes.rst) |
