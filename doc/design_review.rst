@@ -318,8 +318,9 @@ Rows whose bench is not built yet say so.
        code from the legs (project row ``wake_capture``).
      - ``logic`` and ``reset``; the fault capture_latches_open (the latches' gates tied to
        VDDL), caught by the logic bench; ``top`` at every corner, with 0 capture errors and the
-       code read within 2.4 codes of the captured one (``signoff sim signoff/oribrix.toml top
-       --corner tt,ss_cold,ff_hot``).
+       code read within 2.4 codes of the captured one (CI run of de529ea). A copy with that
+       patch applied, run by hand in ``signoff sim signoff/oribrix.toml top --corner tt``, gave
+       3 capture errors in 3 wakes, with the code read 47 codes off.
    * - R32
      - The highest leg voltage of the operating range was never simulated: an 11.5 kOhm gauge
        at full strain, 125 C and the high range puts the legs at about 1.52 V, and 1.65 V at the
