@@ -551,3 +551,36 @@ The runs are slower with eight in parallel than alone: the trim and dnl decks to
 not met. The whole-circuit bench, the trim search and the DNL staircase hold two thirds of
 the time, each in logic edges and operating points that the figures need, so the row stays
 listed in signoff/pending with its figure.
+
+The figures were compared point by point with a run of the revision before these changes,
+``signoff run signoff/oribrix.toml`` on 8569211 outside CI (its rows only; the faults were not
+run), against the CI run of de529ea. The table gives the largest change of each row over the
+points that both runs hold, and the reason where it is more than the figure's last digits.
+
+=======================  ==================  =============================================
+Row                      Largest change      Where, and why
+=======================  ==================  =============================================
+dac_dnl, dac_monotonic   0.072 LSB lower     ff_hot, low range, sample 1: the 4 us hold
+                                             reads the weights settled (see above)
+dac_reach_high           0.007%              the same
+dac_lsb, dac_reach_low   0.0001%
+span_error               0.076% higher       ff_hot, low range, 11.5 kOhm: the 5 C grid
+                                             reaches the corner of the I_HOT knee
+span_error_mismatch      0.125% higher       tt, high range, 11.5 kOhm, sample 7: the same
+imbalance_drift          0.0009%
+trim_residual            0.006% lower        tt, low range, sample 8: codes from the
+                                             settled weights
+settling                 0.004 us            11.5 and 8.5 kOhm at full strain
+wake_overshoot           0.021%              the same
+function_corners         0.0015 us
+function_typical         0.0006%             11.5 kOhm at full strain
+vce_limit, ready_asleep  under 0.0001
+powerdown_current        0.016 uA higher     ff_hot: the wake flip-flops' clear inverter
+model_agreement          0.007%              checked at other points (R35)
+model_span               0.013%              refitted on the new grid
+compliance, loop,        none
+overhead, start-up,
+logic, reset, flow
+=======================  ==================  =============================================
+
+The rows wake_capture, compliance_peak, dac_additivity and model_settling are new.
