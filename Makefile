@@ -31,14 +31,15 @@ build/logic/oribrix_logic.v: spice/oribrix.spice tests/logic/logic_wrapper.py bu
 	  --verilog $(KIT_CELLS)/verilog/sg13g2_stdcell.v --verilog build/synth/wake_seq.v \
 	  --view oribrix_logic --view oribrix_logic_gates:wake_seq=wake_seq_gates
 
-# the drawn trim dac; magic exits 0 even when its script fails, so the gds is checked
+# the drawn leaves, one magic script each; magic exits 0 even when its script fails, so the gds is checked
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/trim_dac.gds
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/trim_dac.gds: layout/trim_dac.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/trim_dac.tcl > build/layout/trim_dac.log 2>&1 < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@
 
 # the verilog-a model, loaded by every simulation through the configuration
