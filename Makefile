@@ -81,7 +81,7 @@ clean:
 	rm -rf build
 
 # the pictures in the documents, rendered in batch from the drawn schematic and layout
-pictures: doc/ptat_core.png doc/trim_dac_layout.png
+pictures: doc/ptat_core.png $(LAYOUTS:%=doc/%_layout.png)
 
 doc/ptat_core.png: xschem/ptat_core.sch xschem/ptat_core.sym
 	@mkdir -p $(HOME)/.xschem build/pictures
@@ -89,5 +89,5 @@ doc/ptat_core.png: xschem/ptat_core.sch xschem/ptat_core.sym
 	  --command 'xschem print svg ../build/pictures/ptat_core.svg 2000 700 -580 -600 2220 380; exit' ptat_core.sch
 	rsvg-convert -b white build/pictures/ptat_core.svg -o $@
 
-doc/trim_dac_layout.png: build/layout/trim_dac.gds layout/render.py
-	$${PYTHON_EXE:-python3} layout/render.py build/layout/trim_dac.gds $@
+doc/%_layout.png: build/layout/%.gds layout/render.py
+	$${PYTHON_EXE:-python3} layout/render.py $< $@

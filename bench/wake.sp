@@ -28,28 +28,19 @@ alterparam code_x=57
 alterparam r0_x=11.5k
 alterparam strain_x=2.5e-4
 reset
-save i(vma) i(vmb) v(xdut.ifs_d) v(xdut.dg)
-save @n.xdut.xctat.xcore.xmfb.nsg13_hv_pmos[ids] @n.xdut.xlegs.xmfb.nsg13_hv_pmos[ids]
-save @n.xdut.xctat.xcore.xmfs.nsg13_hv_nmos[ids] @n.xdut.xsum.xmf1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmf2.nsg13_hv_nmos[ids]
+save i(vma) i(vmb) v(xdut.ifs_d) v(xdut.dg) v(xdut.ifs_l) v(xdut.lg)
+save v(xdut.xctat.xcore.z) v(xdut.xctat.pgc)
 tran 10n 22.5u
 let idac = i(vmb) - tran1.main_ratio * i(vma)
 write wake_57.raw i(vma) i(vmb) idac
 
-* fast starts released: no boost device left above 1 nA, the dac's boost gate above the
-* line it pulls, and the threshold of each
+* fast starts released: each boost gate above the line that its pmos pulls, read from nets
+* because the extracted leaves renumber their devices
 let last = length(time) - 1
-let boost = abs(@n.xdut.xctat.xcore.xmfb.nsg13_hv_pmos[ids])
-let boosts_on = boost[last] gt 1e-9
-let boost = abs(@n.xdut.xlegs.xmfb.nsg13_hv_pmos[ids])
-let boosts_on = boosts_on + (boost[last] gt 1e-9)
+let boosts_on = v(xdut.xctat.xcore.z)[last] lt v(xdut.xctat.pgc)[last]
+let boosts_on = boosts_on + (v(xdut.ifs_l)[last] lt v(xdut.lg)[last])
 let boosts_on = boosts_on + (v(xdut.ifs_d)[last] lt v(xdut.dg)[last])
-let sink = abs(@n.xdut.xctat.xcore.xmfs.nsg13_hv_nmos[ids])
-let threshold_ctat_na = sink[last] * 1e9
-let sink = abs(@n.xdut.xsum.xmf1.nsg13_hv_nmos[ids])
-let threshold_leg_na = sink[last] * 1e9
-let sink = abs(@n.xdut.xsum.xmf2.nsg13_hv_nmos[ids])
-let threshold_dac_na = sink[last] * 1e9
-print boosts_on threshold_ctat_na threshold_leg_na threshold_dac_na
+print boosts_on
 
 alterparam code_x=32
 alterparam r0_x=8.5k
