@@ -130,16 +130,17 @@ set buses {
     LG 64.3 0.6
     PCL 65.5 0.6
     PCH 66.7 0.6
-    LEG_A 69.1 3.0
-    LEG_B 72.7 3.0
-    EN 74.8 0.6
-    IFS_L 76.0 0.6
+    LEG_A 70.3 3.0
+    LEG_B 75.1 3.0
+    EN 78.7 0.6
+    IFS_L 79.9 0.6
 }
 foreach {name centre width} $buses {
     set bus_y($name) $centre
     set bus_w($name) $width
 }
-set top_y 77.7
+set shields {67.9 72.7 77.5}
+set top_y 81.6
 
 proc drop {x y net} {
     set target $::bus_y($net)
@@ -407,7 +408,23 @@ foreach {name centre width} $buses {
     if {$name in {EN IFS_L}} {
         set x0 [expr {$bias_x - 24.0}]
     }
+    if {$name in {LEG_A LEG_B}} {
+        set x1 $row_end
+    }
     rect m3 $x0 [expr {$centre - $width / 2.0}] $x1 [expr {$centre + $width / 2.0}]
+}
+
+# vdd strips on both sides of each leg bus, so that the edges of the bias lines at wake and
+# range changes do not couple into the legs; each strip is tied down at both ends of the row
+foreach y $shields {
+    rect m3 0 [expr {$y - 0.3}] $row_end [expr {$y + 0.3}]
+}
+foreach x [list 0.3 [expr {$row_end - 0.3}]] {
+    track $x $vdd_y [lindex $shields end]
+    via2 $x $vdd_y
+    foreach y $shields {
+        via2 $x $y
+    }
 }
 foreach name {LG PCL LEG_A LEG_B} {
     pin $name m3 0 [expr {$bus_y($name) - $bus_w($name) / 2.0}] 0.6 [expr {$bus_y($name) + $bus_w($name) / 2.0}]
