@@ -94,8 +94,8 @@ proc drain_y {y w} { return [expr {$y - 0.095 + $w / 2.0 - 0.22}] }
 proc gate_y {y w} { return [expr {$y - 0.095 + $w / 2.0 + 0.22}] }
 
 # rppd segments, each with two end resistances of 35e-6/w ohm. The reference's segments are
-# 50 nm short and leg b's 10 nm long, so that the series totals keep the schematic's ratios
-# (each total is 0.44% above its single schematic resistor).
+# 50 nm short and leg b's 8 nm long, so that the series totals keep the schematic's ratios
+# (each total is about 0.45% above its single schematic resistor).
 set length 46.0
 set length_b 47.54
 set length_r 45.95
@@ -103,7 +103,9 @@ set seg_a [segment 4 $length]
 set seg_b [segment 4 $length_b]
 set seg_r [segment 2 $length_r]
 set main_a [device 1.5 1 10]
+# the cascodes are single 15 um devices in the schematic, drawn as ten fingers that lvs merges
 set cascode_a [device 1.5 0.5 10]
+# leg b's 1.452 um finger is off the 5 nm grid, so 1.45 um is drawn (0.14% narrow)
 set main_b [device 1.45 1 10]
 set cascode_b [device 1.45 0.5 10]
 set main_r [device 1.5 1 1]
@@ -435,7 +437,7 @@ foreach name {EN IFS_L} {
 pin VDD m3 0 [expr {$vdd_y - 3.25}] 0.6 [expr {$vdd_y + 0.75}]
 pin VSS m1 0.5 [expr {$vss_y - 0.25}] 1.1 [expr {$vss_y + 0.25}]
 
-# one thick-oxide region over the whole well, so that no gaps open between the devices' own
+# one thick-oxide region over the whole well, so that no gaps open between the devices' own markers
 select top cell
 property MASKHINTS_THKOX [list 0 [expr {$well_bottom + 0.3}] $right_end [expr {$well_top - 0.3}]]
 gds write build/layout/output_legs.gds
