@@ -5,8 +5,8 @@ random seed 1
 set out build/layout
 file mkdir $out
 
-# Magic writes rppd without EXTBlock (111/0), so the block is a GDS cell of its own,
-# written here and read back readonly.
+# Magic writes rppd without EXTBlock (111/0), so the block is written here as a GDS cell
+# of its own and read back readonly.
 proc gds_record {type datatype {data ""}} {
     return [binary format Scc [expr {4 + [string length $data]}] $type $datatype]$data
 }
@@ -26,14 +26,14 @@ proc write_block_gds {path name layer datatype box} {
     close $f
 }
 
-# R_P: nine rppd segments at a 1.48 um pitch, dummies at both ends and between the four in series.
-# Each segment is 0.2 um short of 26 um because the three extra pairs of end resistances
+# R_P as nine rppd segments, four in series with dummies between them and at both ends.
+# Each segment is 0.2 um short of 26 um, because the three extra pairs of end resistances
 # (35 ohm each) would otherwise put the series total 0.8% high.
 set seg_l 25.8
 set seg_pitch 1.48
 set rx 76.0
 set ry 45.0
-# the block matches the generator's pSD, 0.2 um beyond the poly in x and 0.61 um past each end
+# block over the generator's pSD and salicide block
 write_block_gds $out/ptat_core_extblock.gds ptat_core_extblock 111 0 [list \
     [expr {$rx - 4 * $seg_pitch - 0.7}] [expr {$ry - $seg_l / 2 - 0.61}] \
     [expr {$rx + 4 * $seg_pitch + 0.7}] [expr {$ry + $seg_l / 2 + 0.61}]]
@@ -80,7 +80,7 @@ proc htrack {layer y x0 x1} {
     rect $layer [expr {min($x0, $x1) - 0.15}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y + 0.15}]
 }
 
-# hvnsd tie in the well, hvptap or ptap in the substrate
+# well or substrate tie
 proc tie {x0 y0 x1 y1 {diffusion hvnsd} {contact hvnsc}} {
     rect $diffusion $x0 $y0 $x1 $y1
     rect m1 $x0 $y0 $x1 $y1
@@ -95,9 +95,7 @@ proc pin {name layer x0 y0 x1 y1} {
     select clear
 }
 
-# channels of metal3 buses
-
-# channel name: its lowest bus and its nets, bottom up, at a 0.8 um pitch
+# metal3 bus channels, lowest bus and nets bottom up at a 0.8 um pitch
 set channel(L) {64.0 {VSS E1 E2 R2 N1 PG PC NB SD X EN_B}}
 set channel(M) {81.6 {PG S1 S2 O1 O2 O3 O4 O5 O6 O7 SD NB}}
 set channel(U) {102.0 {PC PG N1 X EN_B EN IP_Q3 IP_TAIL IP_ONB IP_SUM IP_HOT IP_NC IP_FS}}
@@ -107,7 +105,7 @@ proc bus_y {ch net} {
     if {$i < 0} { error "no bus $net in channel $ch" }
     return [expr {$base + 0.8 * $i}]
 }
-# a terminal at (x, y) on metal1, down or up on metal2 to its bus; the bus spans every drop
+# terminal on metal1 to its bus
 proc drop {ch net x y} {
     set target [bus_y $ch $net]
     via1 $x $y
@@ -115,7 +113,7 @@ proc drop {ch net x y} {
     via2 $x $target
     lappend ::reach($ch,$net) $x
 }
-# a metal2 line already at (x, y) that goes on to its bus
+# metal2 line on to its bus
 proc join_bus {ch net x y} {
     set target [bus_y $ch $net]
     vtrack m2 $x $y $target
@@ -125,7 +123,7 @@ proc join_bus {ch net x y} {
 
 # transistors from the kit's generator
 
-# Its origin is the gate's centre; the source and drain contacts sit 0.19 um beyond the gate,
+# The origin is the gate's centre. Source and drain contacts sit 0.19 um beyond the gate and
 # 0.095 um below the origin, and the gate contact strip 0.045 to 0.205 um above the diffusion.
 proc device {type w l} {
     set key $type/$w/$l
@@ -143,7 +141,7 @@ proc place {def x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $def child 0 0
 }
-# a transistor whose diffusion's top edge is at top; gives {x y w l}
+# placed by the diffusion's top edge
 proc fet {type w l x top} {
     set y [expr {$top - $w / 2.0 + 0.095}]
     place [device $type $w $l] $x $y
@@ -154,31 +152,25 @@ proc drn_x {d} { lassign $d x y w l; return [expr {$x + $l / 2.0 + 0.19}] }
 proc cont_y {d} { lassign $d x y w l; return [expr {$y - 0.095}] }
 proc gate_y {d} { lassign $d x y w l; return [expr {$y + $w / 2.0 + 0.125}] }
 proc cont_bottom {d} { lassign $d x y w l; return [expr {$y - $w / 2.0 - 0.025}] }
-# gate strips of two neighbours joined on metal1, which runs 0.21 um above their contacts
+# shared gate line of two neighbours
 proc join_gates {a b} {
     lassign $a xa ya wa la
     lassign $b xb yb wb lb
     set gy [gate_y $a]
     rect m1 [expr {$xa + $la / 2.0 - 0.1}] [expr {$gy - 0.08}] [expr {$xb - $lb / 2.0 + 0.1}] [expr {$gy + 0.08}]
 }
-# the gate strip carried on past the drain, to a drop at x
-proc gate_out {d x} {
-    lassign $d xd yd w l
-    set gy [gate_y $d]
-    rect m1 [expr {$xd + $l / 2.0 - 0.1}] [expr {$gy - 0.08}] [expr {$x + 0.15}] [expr {$gy + 0.08}]
-}
-# drain to gate: a diode
+# diode connection
 proc diode {d} {
     lassign $d x y w l
     rect m1 [expr {$x + $l / 2.0 - 0.1}] [cont_y $d] [expr {$x + $l / 2.0 + 0.32}] [expr {[gate_y $d] + 0.08}]
 }
-# source on metal1 straight down (or up) to a rail at rail_y
+# source to a rail
 proc source_to {d rail_y} {
     set sx [src_x $d]
     set y [cont_y $d]
     rect m1 [expr {$sx - 0.13}] [expr {min($rail_y, $y)}] [expr {$sx + 0.13}] [expr {max($rail_y, $y)}]
 }
-# every terminal on one net, so that the dummy is dropped; gives its source contact for a rail
+# dummy, every terminal shorted
 proc dummy {d} {
     lassign $d x y w l
     rect m1 [expr {[src_x $d] - 0.13}] [cont_bottom $d] [expr {[drn_x $d] + 0.13}] [expr {[gate_y $d] + 0.08}]
@@ -196,7 +188,7 @@ set ay 6.0
 set q1 {3,2 5,3 4,5 2,4}
 proc unit_x {c} { return [expr {$::ax + $c * $::px}] }
 proc unit_y {r} { return [expr {$::ay + $r * $::py}] }
-# the collector and base nets' verticals, left of the array, and the ring of substrate ties
+# E1 and E2 verticals and the substrate ring
 set e2_x [expr {[unit_x 0] - 6.4}]
 set e1_x [expr {[unit_x 0] - 5.4}]
 set ring_l [expr {[unit_x 0] - 3.35 - 0.6 - 0.36}]
@@ -211,11 +203,11 @@ for {set r 0} {$r < 8} {incr r} {
         set x [unit_x $c]
         place npn13G2 $x $y
         if {$r == 0 || $r == 7 || $c == 0 || $c == 7} {
-            # collector, base and emitter on metal1 together
+            # dummy
             rect m1 [expr {$x - 0.975}] [expr {$y - 1.26}] [expr {$x + 0.975}] [expr {$y + 1.26}]
             continue
         }
-        # collector and base joined on metal1 right of the emitter, up to metal3 at one of them
+        # collector to base, up to metal3
         rect m1 [expr {$x + 0.9}] [expr {$y + 1.02}] [expr {$x + 1.5}] [expr {$y + 1.26}]
         rect m1 [expr {$x + 0.85}] [expr {$y - 1.25}] [expr {$x + 1.5}] [expr {$y - 1.01}]
         rect m1 [expr {$x + 1.2}] [expr {$y - 1.25}] [expr {$x + 1.5}] [expr {$y + 1.26}]
@@ -231,10 +223,10 @@ for {set r 0} {$r < 8} {incr r} {
         via2 [expr {$x + 1.35}] $vy
         rect m2 [expr {$x + 1.2}] [expr {$vy - 0.25}] [expr {$x + 1.5}] [expr {$vy + 0.25}]
     }
-    # the emitters' VSS line on metal2, out to the vertical on the ring
+    # emitters to VSS
     rect m2 [expr {[unit_x 0] - 0.925}] [expr {$y - 0.4}] [expr {$vss_x + 0.15}] [expr {$y + 0.4}]
     if {$r == 0 || $r == 7} continue
-    # E2 line on metal3 along the collectors, E1 along the bases where a Q1 unit is
+    # E2 along the collectors, E1 along the bases
     htrack m3 [expr {$y + 1.14}] $e2_x [expr {[unit_x 6] + 1.35}]
     via2 $e2_x [expr {$y + 1.14}]
     if {[info exists e1_row($r)]} {
@@ -245,7 +237,7 @@ for {set r 0} {$r < 8} {incr r} {
 join_bus L E2 $e2_x [expr {[unit_y 1] + 1.14}]
 join_bus L E1 $e1_x [expr {[unit_y 2] - 1.13}]
 
-# substrate ring on VSS, and the emitters' vertical on its right side
+# substrate ring and VSS vertical
 tie $ring_l $ring_b [expr {$ring_l + 0.36}] $ring_t ptap ptapc
 tie $ring_r $ring_b [expr {$ring_r + 0.36}] $ring_t ptap ptapc
 tie $ring_l $ring_b [expr {$ring_r + 0.36}] [expr {$ring_b + 0.36}] ptap ptapc
@@ -259,7 +251,7 @@ join_bus L VSS $vss_x [expr {$ring_t - 0.18}]
 
 # R_P
 
-# nine segments; 1, 3, 5 and 7 in series (1's top is R2, 7's top E2), the others dummies on VSS
+# segments 1, 3, 5 and 7 from R2 to E2, the others on VSS
 box values 0 0 0 0
 magic::gencell sg13g2::rppd proto w 1 l $seg_l nx 9 m 1 guard 0 bar 0 vias 0 doports 0
 set rp [instance list celldef proto]
@@ -289,7 +281,7 @@ drop L E2 [seg_x 7] [expr {$ry + $head}]
 
 # nmos, in the substrate
 
-# every diffusion's top edge on one line, so that the gate strips of a pair line up
+# diffusions aligned at the top edge
 set ntop 60.0
 set mn1 [fet nmos 16 8 90.0 $ntop]
 set mn2 [fet nmos 16 8 99.6 $ntop]
@@ -300,7 +292,7 @@ drop L N1 [expr {([drn_x $mn1] + [src_x $mn2]) / 2}] [gate_y $mn1]
 drop L R2 [src_x $mn2] [cont_y $mn2]
 drop L PG [drn_x $mn2] [cont_y $mn2]
 
-# the bias, start-up and off switches in pairs with one gate: diode and mirror, or two switches
+# bias, start-up and off switches, in pairs sharing a gate
 set x 107.0
 set small {}
 foreach {type w l} {nmos 2 4  nmos 2 4  nmos 2 4  nmos 2 4  nmos 0.5 16  nmos 4 4  nmos 1 0.5  nmos 1 0.5} {
@@ -325,7 +317,7 @@ drop L X [drn_x $msc] [cont_y $msc]
 drop L PG [drn_x $msu] [cont_y $msu]
 drop L X [drn_x $moff3] [cont_y $moff3]
 drop L N1 [drn_x $moff4] [cont_y $moff4]
-# substrate ties: under the small ones and under the pair, joined at the side
+# substrate ties
 set tie_x 105.4
 tie $tie_x [expr {$nrail - 0.36}] [expr {[drn_x $moff4] + 1.0}] $nrail hvptap hvptapc
 tie 85.0 [expr {$nrail_low - 0.36}] [expr {$tie_x + 0.36}] $nrail_low hvptap hvptapc
@@ -335,8 +327,7 @@ join_bus L VSS [expr {$tie_x + 0.18}] [expr {$nrail - 0.18}]
 
 # pmos, in one well
 
-# well ties on VDD: below the mirror row, below the cascodes and below the top row,
-# joined by columns at both ends of the well
+# well ties below each row
 set well_l 8.0
 set well_r 178.0
 set rail_a 74.5
@@ -348,7 +339,8 @@ foreach y [list $rail_a $rail_b $rail_c] {
 tie [expr {$well_l + 1.0}] $rail_a [expr {$well_l + 1.36}] [expr {$rail_c + 0.36}]
 tie [expr {$well_r - 1.36}] $rail_a [expr {$well_r - 1.0}] [expr {$rail_c + 0.36}]
 
-# mirror row: 15 units of 4/8 um and a dummy at each end, interdigitated about the centre
+# mirror row, interdigitated
+# The paired devices share one centroid, and the single outputs sit around it.
 set mirror {D MSR MO2 MO5 MO4 MO1 MO6 MP1 MP2 MP2 MP1 MO7 MO1 MO4 MO3 MPB1 D}
 array set mirror_net {MP1 S1 MP2 S2 MO1 O1 MO2 O2 MO3 O3 MO4 O4 MO5 O5 MO6 O6 MO7 O7 MSR SD MPB1 NB}
 set mx 16.0
@@ -372,7 +364,7 @@ for {set k 1} {$k < 15} {incr k} {
 }
 drop M PG [expr {[mirror_x 7] + 4.8}] [gate_y $m(7)]
 
-# cascode row, l = 1 um, over mirror units 4 to 12
+# cascode row
 set cascodes {MO2C 4 O2 IP_TAIL  MO5C 4 O5 IP_HOT  MO4C 8 O4 IP_SUM  MO1C 8 O1 IP_Q3  MPC1 8 S1 N1
               MPC2 8 S2 PG  MO7C 4 O7 IP_FS  MO6C 4 O6 IP_NC  MO3C 4 O3 IP_ONB}
 set ctop [expr {$rail_b + 0.36 + 1.0 + 8.0}]
@@ -391,7 +383,7 @@ foreach {name w source drain} $cascodes {
 }
 drop U PC [expr {[mirror_x 8] + 2.4 + 4.8}] [gate_y $casc(8)]
 
-# top row: the start-up's 100 um pmos, the bias diode and the two off switches
+# start-up pmos, bias diode and off switches
 set ttop [expr {$rail_c + 0.36 + 1.0 + 1.0}]
 set msp [fet pmos 0.5 100 72.0 $ttop]
 source_to $msp [expr {$rail_c + 0.18}]
@@ -414,7 +406,7 @@ rect nwell $well_l [expr {$rail_a - 1.0}] $well_r [expr {$ttop + 1.5}]
 
 # buses, links and ports
 
-# metal4 verticals at the left join a net's buses in several channels
+# metal4 links between channels
 set links {PG 1.0 PC 1.8 N1 2.6 X 3.4 EN_B 4.2 NB 5.0 SD 5.8}
 foreach {net x} $links {
     set ys {}
