@@ -38,11 +38,14 @@ WAKE_CHECK = (1, 9, 11.5e3, FULL_STRAIN)
 ENABLE, EDGE = 1e-6, 5e-9
 FIT_WINDOW, WINDOW = 10e-6, 20e-6
 
-CORE_VECTORS = {
-    "ptat": "@n.xdut.xptat.xmn2.nsg13_hv_nmos[ids]",
-    "ctat": "@n.xdut.xctat.xcore.xmppc.nsg13_hv_pmos[ids]",
-    "hot": "@n.xdut.xsum.xmhp.nsg13_hv_pmos[ids]",
-    "sum": "@n.xdut.xsum.xmndc.nsg13_hv_nmos[ids]",
+# the core currents, each from one device of a leaf. An extracted leaf renumbers its devices
+# and may split one into several, so each is found by its model, drain and gate nets in the
+# simulated netlist, and the pieces are summed with the sign of their drain
+CORE_DEVICES = {
+    "ptat": ("xdut.xptat", "ptat_core", "sg13_hv_nmos", "pg", "n1"),
+    "ctat": ("xdut.xctat.xcore", "ctat_core", "sg13_hv_pmos", "vrc", "pc"),
+    "hot": ("xdut.xsum", "sum_mirror", "sg13_hv_pmos", "h", "h"),
+    "sum": ("xdut.xsum", "sum_mirror", "sg13_hv_nmos", "isum", "nc"),
 }
 SWEEP_VECTORS = {"leg_a": "i(vma)", "leg_b": "i(vmb)", "voltage_a": "v(leg_a)", "voltage_b": "v(leg_b)",
                  "vbe": "v(xdut.vbe)"}
@@ -126,6 +129,28 @@ def values(plot, name, path):
         raise MeasError(f"{path.name}: {exc}") from None
 
 
+def core_probes(netlist):
+    cells, devices = {}, None
+    for line in Path(netlist).read_text().lower().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            devices = cells.setdefault(words[1], [])
+        elif words[:1] == [".ends"]:
+            devices = None
+        elif devices is not None and len(words) > 5 and words[0].startswith("x"):
+            devices.append(words[:6])
+
+    probes = {}
+    for key, (path, leaf, model, drain, gate) in CORE_DEVICES.items():
+        found = [(f"@n.{path}.{name}.n{model}[ids]", 1 if d == drain else -1)
+                 for name, d, g, s, _, kind in cells.get(leaf, [])
+                 if kind == model and g == gate and drain in (d, s)]
+        if not found:
+            raise MeasError(f"{netlist}: no {model} in {leaf} with drain {drain} and gate {gate} for the {key} current")
+        probes[key] = found
+    return probes
+
+
 # operating points from code 0
 # a cold operating point takes seconds of gmin stepping, so each code starts from the code 0
 # solution at 27 C, with the driver and level shifter of every set bit copied from the enable's
@@ -170,8 +195,9 @@ def core_deck(context, name, value_range, code, r0, strain, control, nodes=None,
                        r0=r0, strain=strain, nodesets=nodesets(nodes, code), control=control)
 
 
-def sweep_control(name, conductance):
-    vectors = list(SWEEP_VECTORS.values()) + LOGIC_VECTORS + list(CORE_VECTORS.values())
+def sweep_control(context, name, conductance):
+    devices = [vector for found in context["probes"].values() for vector, _ in found]
+    vectors = list(SWEEP_VECTORS.values()) + LOGIC_VECTORS + devices
     lines = ["option temp=27", "save " + " ".join(vectors)]
     for half, command, _ in SWEEPS:
         lines += [f"dc temp {command}", f"write {name}_{half}.raw"]
@@ -191,15 +217,16 @@ def check_logic(plot, path, value_range, code, vdd):
                             "a level shifter latched the wrong state")
 
 
-def read_sweeps(folder, name, value_range, code, vdd):
+def read_sweeps(context, folder, name, value_range, code):
     parts = []
     for half, _, points in SWEEPS:
         path = folder / f"{name}_{half}.raw"
         plot = plot_of(path, span.SWEEP, points)
-        check_logic(plot, path, value_range, code, vdd)
+        check_logic(plot, path, value_range, code, context["vdd"])
         part = {"temperature": values(plot, span.SWEEP, path)}
         part.update({key: values(plot, vector, path) for key, vector in SWEEP_VECTORS.items()})
-        part.update({key: values(plot, f"i({vector})", path) for key, vector in CORE_VECTORS.items()})
+        part.update({key: sum(sign * values(plot, f"i({vector})", path) for vector, sign in found)
+                     for key, found in context["probes"].items()})
         parts.append(part)
 
     # the hot half from 27 C up and the cold half from 27 C down, with 27 C once
@@ -217,7 +244,7 @@ def conductance(folder, name):
 
 
 def transistors(context, folder, times):
-    fits, checks, core = {}, {}, None
+    fits, checks, core, hot_end = {}, {}, None, None
     for value_range in RANGES:
         base = f"base_r{value_range}"
         simulate(folder, base, core_deck(context, base, value_range, 0, GAUGE_R0, 0.0,
@@ -227,10 +254,12 @@ def transistors(context, folder, times):
         sweeps, gout = [], None
         for code in FIT_CODES:
             name = f"fit_r{value_range}_c{code}"
-            control = sweep_control(name, code == 0)
+            control = sweep_control(context, name, code == 0)
             simulate(folder, name, core_deck(context, name, value_range, code, GAUGE_R0, 0.0, control, nodes),
                      times)
-            data = read_sweeps(folder, name, value_range, code, context["vdd"])
+            data = read_sweeps(context, folder, name, value_range, code)
+            if code == 0 and value_range == 0:
+                hot_end = data["hot"][np.argmax(data["temperature"])]
             data.update(code=code, range=value_range, r0=GAUGE_R0, strain=0.0)
             data = model_fit.points_at(data, FIT_TEMPERATURES, name)
             sweeps.append(data)
@@ -243,12 +272,12 @@ def transistors(context, folder, times):
         checks[value_range] = []
         for code, r0, strain in CHECKS:
             name = f"check_r{value_range}_c{code}"
-            control = sweep_control(name, False)
+            control = sweep_control(context, name, False)
             simulate(folder, name, core_deck(context, name, value_range, code, r0, strain, control, nodes), times)
-            data = read_sweeps(folder, name, value_range, code, context["vdd"])
+            data = read_sweeps(context, folder, name, value_range, code)
             data.update(code=code, range=value_range, r0=r0, strain=strain)
             checks[value_range].append(model_fit.points_at(data, CHECK_TEMPERATURES, name))
-    return core, fits, checks
+    return core, fits, checks, hot_end
 
 
 def pulse(context):
@@ -429,7 +458,8 @@ def main():
     times = []
     try:
         model_fit.fit_gap(FIT_TEMPERATURES, CHECK_TEMPERATURES)
-        core, fits, checks = transistors(context, folder, times)
+        context["probes"] = core_probes(context["netlist"])
+        core, fits, checks, hot_end = transistors(context, folder, times)
         wakes = [transistor_wake(context, folder, times, f"wake_fit_r{setting[0]}", setting, FIT_WINDOW)
                  for setting in WAKE_FITS]
         params, rms = fit(core, fits, wakes, temperature)
@@ -450,6 +480,7 @@ def main():
             "settle_error_us": 1e6 * settling["error"],
             "settle_transistors_us": 1e6 * settling["transistors"],
             "settle_model_us": 1e6 * settling["model"],
+            "ihot_hot_na": 1e9 * hot_end,
         }
         figures.update(rms)
     except MeasError as exc:

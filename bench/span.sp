@@ -14,12 +14,9 @@ xgauge LEG_A LEG_B 0 gauge r0={r0} strain={strain_x}
 .control
 * each dc analysis starts with gmin stepping; from the hot end down in 5 C steps every point
 * converges from the last, and the grid resolves the corner of the i_hot knee
-save v(leg_a) v(leg_b) @n.xdut.xsum.xmhp.nsg13_hv_pmos[ids]
+save v(leg_a) v(leg_b)
 dc temp 125 -40 -5
 write zero.raw v(leg_a) v(leg_b)
-let ihot = @n.xdut.xsum.xmhp.nsg13_hv_pmos[ids]
-let ihot_hot_na = ihot[0] * 1e9
-print ihot_hot_na
 alterparam strain_x=2.5e-4
 reset
 dc temp 125 -40 -5
