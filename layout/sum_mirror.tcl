@@ -101,8 +101,9 @@ proc drop {band x y net} {
 set lower_nets {SD DR1 DR2 DR3 DR4 DD1 DD2 DD3 DD4 DB DK DF1 DF2}
 set upper_nets {ISUM IREF IDREF IBL IFS_L IFS_D NC NCH H IP_HOT DK VDD VSS EN EN_B RANGE RANGE_B}
 
-# unit rows: two rows of 15, the lower the upper turned through 180 degrees about the centre,
-# so that every pair of units shares the array's centre
+# unit rows: two rows of 15, every copy of two or more units point-symmetric about the
+# array's centre. MD1 sits in the lower row's centre and MD's three units around it at
+# columns 4, 8 and 9, so that the two idref copies share one centroid.
 set pitch 9.8
 set unit_l 8
 # the generator draws widths on a 10 nm grid. 2.183 um becomes 2.18 um, with one unit each of
@@ -113,8 +114,8 @@ set widths {K 2.12 B 2.12 D 2 R1 2.18 R2 2.18 R3 2.18 R4 2.18 DD1 1.48 DD2 1.47 
 set wide_units {R1 R4}
 set drains {K DK B DB D SD R1 DR1 R2 DR2 R3 DR3 R4 DR4 DD1 DD1 DD2 DD2 DD3 DD3 DD4 DD4
     F1 DF1 S3 DF2}
-set upper_row {K R1 D R3 K DD4 S1 S2 S3 D R2 K B R4 K}
-set lower_row {K R4 B K R2 D DD2 DD1 DD3 F1 K R3 D R1 K}
+set upper_row {K R1 D R3 K S1 S2 S3 R2 D F1 K B R4 K}
+set lower_row {K R4 B K DD2 D R2 DD1 DD3 DD4 K R3 D R1 K}
 set columns [llength $upper_row]
 proc column_x {c} { return [expr {$c * $::pitch}] }
 
