@@ -108,7 +108,7 @@ set pitch 9.8
 set unit_l 8
 # the generator draws widths on a 10 nm grid. 2.183 um becomes 2.18 um, with one unit each of
 # R1 and R4 at 2.19 um, and 1.475 um alternates between 1.48 and 1.47 um, which keeps the
-# summed copies within 0.02% and the always-on ones within 0.3% of their ratios.
+# summed copies within 0.03% and each copy within 0.35% of its schematic width.
 set widths {K 2.12 B 2.12 D 2 R1 2.18 R2 2.18 R3 2.18 R4 2.18 DD1 1.48 DD2 1.47 DD3 1.48
     DD4 1.47 F1 2 S1 0.26 S2 0.26 S3 0.26}
 set wide_units {R1 R4}
