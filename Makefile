@@ -5,10 +5,10 @@ XSCHEM := xschem -q -x --rcfile $(KIT_XSCHEM)/xschemrc --tcl 'set undo_type memo
 CELLS := ptat_core ctat_core ctat_ota sum_mirror output_legs trim_dac level_shifter seq_power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all requirements netlists logic_wrapper layout model flow records plots top check test signoff pictures clean
+.PHONY: all requirements netlists logic_wrapper layout simulated model flow records plots top check test signoff pictures clean
 .DELETE_ON_ERROR:
 
-all: netlists wake_seq_synth logic_wrapper layout model top
+all: netlists wake_seq_synth logic_wrapper layout simulated model top
 
 include synth/synth.mk
 
@@ -42,6 +42,17 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@
 
+# the ptat core as the whole-circuit benches simulate it: magic's netlist from the core's
+# configuration without the 28 npn dummies, which carry no current but made each operating point
+# several times slower, and with the schematic's selft=0 on the npn units, which a layout cannot carry
+simulated: build/simulated/ptat_core.spice
+
+build/simulated/%.spice: build/layout/%.gds build/xschem/%.spice
+	@mkdir -p build/simulated
+	signoff extract signoff/oribrix_core.toml $*
+	awk '/^X[^ ]* VSS VSS VSS VSS npn13g2/ { next } /npn13g2/ { $$0 = $$0 " selft=0" } { print }' \
+	  build/extracted/$*.spice > $@
+
 # the verilog-a model, loaded by every simulation through the configuration
 model: build/model/oribrix.osdi
 
@@ -66,13 +77,13 @@ flow:
 requirements:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-top: requirements netlists wake_seq_synth layout model
+top: requirements netlists wake_seq_synth layout simulated model
 	signoff sim signoff/oribrix.toml top --corner tt
 
 test: requirements
 	python3 -m pytest -q tests
 
-signoff: netlists wake_seq_synth logic_wrapper layout model
+signoff: netlists wake_seq_synth logic_wrapper layout simulated model
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff

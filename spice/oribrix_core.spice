@@ -21,10 +21,7 @@ xsum VDD VSS EN_H EN_HB RANGE_H RANGE_HB ISUM IP_HOT H NC LG DG PCL IFS_L IFS_D 
 xlegs VDD VSS EN_H RANGE_H RANGE_HB LG IFS_L PCL LEG_A LEG_B output_legs
 xdac VDD VSS EN_H DG IFS_D T0 T1 T2 T3 T4 T5 T0_B T1_B T2_B T3_B T4_B T5_B LEG_B VSS trim_dac
 
-* wire loads, estimated from the floorplan
-* leg gate line runs across both legs and the reference
-cwire_lg LG VDD 0.3p
-* leg outputs to the pads
+* leg outputs to the pads, estimated from the floorplan
 cwire_la LEG_A VSS 0.2p
 cwire_lb LEG_B VSS 0.2p
 .ends
