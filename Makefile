@@ -42,16 +42,16 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@
 
-# the ptat core as the whole-circuit benches simulate it: magic's netlist from the core's
-# configuration without the 28 npn dummies, which carry no current but made each operating point
-# several times slower, and with the schematic's selft=0 on the npn units, which a layout cannot carry
-simulated: build/simulated/ptat_core.spice
+# the ptat core and the legs as the whole-circuit benches simulate them, from magic's netlists of
+# the core's configuration: parallel fingers as one device, since the legs' 216 fingers made each
+# wake half as slow again, and the npn units without their dummies and with the schematic's selft=0
+SIMULATED := ptat_core output_legs
+simulated: $(SIMULATED:%=build/simulated/%.spice)
 
-build/simulated/%.spice: build/layout/%.gds build/xschem/%.spice
+build/simulated/%.spice: build/layout/%.gds build/xschem/%.spice layout/simulated.py
 	@mkdir -p build/simulated
 	signoff extract signoff/oribrix_core.toml $*
-	awk '/^X[^ ]* VSS VSS VSS VSS npn13g2/ { next } /npn13g2/ { $$0 = $$0 " selft=0" } { print }' \
-	  build/extracted/$*.spice > $@
+	python3 layout/simulated.py build/extracted/$*.spice $@
 
 # the verilog-a model, loaded by every simulation through the configuration
 model: build/model/oribrix.osdi

@@ -584,3 +584,67 @@ logic, reset, flow
 =======================  ==================  =============================================
 
 The rows wake_capture, compliance_peak, dac_additivity and model_settling are new.
+
+Drawing the matched core
+------------------------
+
+The PTAT core, the output legs and the summing mirror are drawn by layout/ptat_core.tcl,
+layout/output_legs.tcl and layout/sum_mirror.tcl. The failures below were met on the way to
+zero DRC errors and an LVS match in signoff/oribrix_core.toml.
+
+* The kit's npn13G2 cell draws its pSD 6.70 by 7.11 um, so a 7.0 by 7.4 um pitch of the
+  npn array left 0.29 to 0.30 um between units against 0.31 um (pSD.b, 120 errors). The pitch
+  is 7.05 by 7.46 um. The substrate ring was placed from its top edge instead of its bottom
+  edge and came within 0.21 um of the units, so it was moved up by its own width.
+* EXTBlock drawn 0.8 um past the ends of R_P came 0.21 um from the pSD of the ptap rails
+  (EXTB.c). It now covers exactly the generator's pSD and salicide block, as the kit's own
+  rppd cell does.
+* Each npn's stacked via1 and via2 on the collector and base strap had a 0.3 by 0.3 um pad of
+  Metal2, under the 0.144 um2 minimum area (M2.d, 36 errors). A 0.3 by 0.5 um pad was added.
+* The resistor chains of the legs put one via on each end contact beside the new row of four
+  (V1.b, 50 errors). The contact rows alone now carry the vias.
+* Every extra resistor segment adds two end resistances (35e-6/w ohm each in the kit model).
+  Four 26 um segments would have made R_P 0.78% high, so they are 25.8 um long, which
+  simulates at 26,952 Ohm against 26,949 Ohm. In the legs, segments of one length would have
+  moved the ratio of leg A to the reference by 0.12%, because the reference has 19 extra
+  pairs of ends and leg A has 3. The reference's segments are 45.95 um and leg B's 47.54 um
+  against leg A's 46 um, which keeps every total about 0.45% high and the ratios within 0.01%.
+* Widths are drawn on a 10 nm grid. Leg B's fingers are 1.45 um for the schematic's 1.452 um
+  (0.14% narrow, within the trim's reach). The summing mirror's 2.183 and 1.475 um units are
+  drawn as 2.18 um (one unit of MR1 and one of MR at 2.19 um) and as alternating 1.48 and
+  1.47 um, which keeps each summed copy within 0.03%.
+* In the first placement of the summing mirror the three units of MD did not share the
+  centroid of MD1, about 6.5 um apart. MD1 now sits at the centre of the lower row and MD's
+  units are placed to the same centroid.
+* At wake the enable line ran 0.6 um from the LEG_B bus and PCH ran beside LEG_A along the
+  whole row (8.6 and 35 fF). Leg B took a 7.6 uA spike for 8 ns as EN rose, which put
+  dac_delay_us at -1.04 us. The leg buses now stop at the end of the section row, with VDD on
+  Metal3 on either side of each, which cuts each coupling below 5 fF and gave 1.06 us.
+
+Three benches probed devices by name (@n.xdut.xsum.xmhp... and the fast-start devices of the
+wake bench). The extraction renumbers devices, so every span and wake run ended in an ngspice
+error with the summing mirror drawn. The wake bench now judges each fast start released from
+the voltages of its boost gate and the line that the boost pulls, which the extraction keeps.
+The model bench finds each device that it reads by its model and its drain and gate nets in
+the netlist that it simulates, and sums the pieces of a device that the extraction splits.
+The current of I_HOT at 125 C is printed by the model bench (ihot_hot_na) in place of the span
+bench. The wake bench no longer prints the fast-start thresholds, which were device currents.
+
+The drawn leaves made the whole circuit slow to simulate. The ring of 28 dummy npn units
+around Q1 and Q2 carries no current, yet with it a temperature sweep of the model bench took
+110 s against 8 s without it, and three operating points 49 s against 8 s (tt, run by hand on
+the bench's own deck). With selft = 0 on every unit the sweep still took 105 s. The legs'
+sections are drawn as ten fingers each, their cascodes too, and Magic extracts 216 fingers
+where the schematic has 34 devices. A wake of the model bench took 18.0 s with them, 13.5 s
+with the fingers of each device merged and 12.2 s with the legs as schematics (tt, by hand,
+three runs at once). The whole-circuit configuration therefore simulates the netlists that
+layout/simulated.py writes into build/simulated/ from the ones that signoff extracts for
+signoff/oribrix_core.toml: fingers that share all four nets, model and length become one
+device with their widths and junctions summed, as LVS merges them, and npn units lose their
+dummies and take the schematic's selft = 0, which a layout cannot carry (see NaN from HBT
+self-heating in sleep above). This is done for the PTAT core and the legs. The core's own
+configuration simulates the extracted netlists as they are.
+
+The start-up and hot-end faults patched the schematic only, which no longer reaches the
+simulation once the leaf is drawn. Each now patches the schematic and the layout alike, so
+that the layout still matches the schematic and the fault is simulated from the extraction.
