@@ -37,7 +37,8 @@ Rows whose bench is not built yet say so.
      - serious
      - Rectified in a PMOS diode fed by an NMOS PTAT sink and a PMOS CTAT source, its PMOS
        copy sources into the summing node.
-     - ``span`` at every corner, which prints ``ihot_hot_na`` at 125 C.
+     - ``span`` at every corner; ``model`` prints ``ihot_hot_na`` at 125 C (the span bench
+       printed it until the summing mirror was drawn).
    * - R4
      - One degeneration resistor for both ranges drops 1 V in the high range and leaves too
        little headroom at ff, 125 C and 3.0 V with an 11.5 kOhm gauge.
@@ -148,8 +149,10 @@ Rows whose bench is not built yet say so.
        width is scaled and the reason is written beside the device. The removed width error
        had been fitted into the sizes, so I_REF, I_DREF and the I_HOT copy were fitted again
        (see the design notes).
-     - span, supply, dnl and wake at every corner; the wake bench prints the fast-start
-       thresholds and the number of boost devices left on.
+     - span, supply, dnl and wake at every corner; the wake bench prints the number of boost
+       devices left on, judged from their gate and line voltages. It printed the fast-start
+       thresholds as device currents until the summing mirror was drawn, and the extraction
+       renumbers devices.
    * - R16
      - At wake the legs overshot to 1.6 times final in the low range and 1.95 times in the high
        range, past the output's compliance on an 11.5 kOhm gauge.

@@ -59,7 +59,7 @@ Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size b
 - output_legs (layout/output_legs.tcl) interleaves the four sections of leg A, of leg B and of the reference about one centre, each section's degeneration resistor beside its transistor in the same order, with dummies at the ends. The leg buses are 3 um wide, with VDD on Metal3 on either side of each.
 - sum_mirror (layout/sum_mirror.tcl) interdigitates the summing diode's four units and its copies (I_REF, I_DREF, the cascode bias, the kick and the fast-start sinks) in two rows about one centre, each copy of two or more units point-symmetric about it.
 
-signoff/oribrix_core.toml lists every analog leaf, and holds the DRC and LVS of each drawn one and the compliance and CTAT loop rows on the core as drawn so far. In signoff/oribrix.toml every bench simulates the four drawn leaves from their extraction, and the other four as schematics. The PTAT core is simulated without its dummy npn units and with the schematic's selft = 0 on the others (build/simulated/ptat_core.spice, written by the Makefile, see doc/design_notes.rst). signoff/trim_dac.toml holds the DAC's DRC, LVS and its DNL and monotonicity rows, which bench/dac_array.sp runs on the extracted array alone, fed by sources with the summing mirror's output impedance. doc/CELL_layout.png is each layout, rendered from its GDS by layout/render.py (`make pictures`).
+signoff/oribrix_core.toml lists every analog leaf, and holds the DRC and LVS of each drawn one and the compliance and CTAT loop rows on the core as drawn so far. In signoff/oribrix.toml every bench simulates the four drawn leaves from their extraction, and the other four as schematics. The PTAT core and the legs are simulated from build/simulated/, which layout/simulated.py writes from their extracted netlists: parallel fingers merged into one device, as LVS merges them, and the npn units without their dummies and with the schematic's selft = 0 (see doc/design_notes.rst). signoff/trim_dac.toml holds the DAC's DRC, LVS and its DNL and monotonicity rows, which bench/dac_array.sp runs on the extracted array alone, fed by sources with the summing mirror's output impedance. doc/CELL_layout.png is each layout, rendered from its GDS by layout/render.py (`make pictures`).
 
 ![PTAT core](doc/ptat_core_layout.png)
 ![Output legs](doc/output_legs_layout.png)
