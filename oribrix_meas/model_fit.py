@@ -431,13 +431,21 @@ def fit_wake(time, response, enable, end, band=settle.BAND, step=10e-9, poles=PO
         miss = settle.settle_time(since, fitted, 0.0, since[-1], band) - goal
         return float(np.mean((fitted - target) ** 2)) + (1e-3 * miss / 10e-9) ** 2
 
-    # a few starts, because the dead time and the poles trade against each other
-    best = None
+    # a few starts, because the dead time and the poles trade against each other. The settling
+    # term is a step function of the poles, on which a start can circle without converging; such a
+    # start is dropped, and the fit fails only when none converges.
+    best, failures = None, []
     for early in (0.5, 0.8, 1.0):
         for share in (0.1, 0.3, 1.0):
-            point, value = nelder_mead(cost, [first * early * 1e6, np.log(share * rise)])
+            try:
+                point, value = nelder_mead(cost, [first * early * 1e6, np.log(share * rise)])
+            except MeasError as exc:
+                failures.append(str(exc))
+                continue
             if best is None or value < best[1]:
                 best = (point, value)
+    if best is None:
+        raise MeasError(f"no start of the wake fit converges: {failures[0]}")
     point, value = best
     delay, tau = point[0] * 1e-6, float(np.exp(point[1]))
     if delay < 0:

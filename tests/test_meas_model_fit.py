@@ -314,6 +314,40 @@ def test_wake_fit_holds_the_settling_time():
     assert abs(fit["settle_miss"]) < 20e-9
 
 
+def synthetic_wake():
+    params = dict(model_fit.DEFAULTS)
+    params.update({"leg_delay_high": 0.9e-6, "leg_tau_high": 0.15e-6,
+                   "leg_c1_high": 0.6, "leg_c2_high": 0.9, "leg_c3_high": -0.3, "leg_c4_high": -0.2})
+    time = np.linspace(0, 21e-6, 4201)
+    return time, 25e-6 * model_fit.wake_response(params, "leg", 1, time - 1e-6)
+
+
+def test_wake_fit_drops_a_start_that_does_not_converge(monkeypatch):
+    solver, calls = model_fit.nelder_mead, []
+
+    def first_start_circles(function, start, **options):
+        calls.append(start)
+        if len(calls) == 1:
+            raise MeasError("the wake fit does not converge in 3000 iterations")
+        return solver(function, start, **options)
+
+    monkeypatch.setattr(model_fit, "nelder_mead", first_start_circles)
+    time, response = synthetic_wake()
+    fit = model_fit.fit_wake(time, response, 1e-6, 21e-6)
+    assert len(calls) == 9
+    assert fit["delay"] == pytest.approx(0.9e-6, rel=0.01)
+
+
+def test_wake_fit_fails_when_no_start_converges(monkeypatch):
+    def circles(function, start, **options):
+        raise MeasError("the wake fit does not converge in 3000 iterations")
+
+    monkeypatch.setattr(model_fit, "nelder_mead", circles)
+    time, response = synthetic_wake()
+    with pytest.raises(MeasError, match="no start of the wake fit converges"):
+        model_fit.fit_wake(time, response, 1e-6, 21e-6)
+
+
 def test_wake_params_are_named_by_range():
     fit = {"delay": 1e-6, "tau": 0.2e-6, "weights": [0.4, 0.3, 0.2, 0.1]}
     params = model_fit.wake_params("dac", 0, fit)
