@@ -21,8 +21,8 @@ def npn(words):
 
 
 def simplify(lines):
-    # fingers that share all four nets, model and length become one device; drain and
-    # source may be swapped between fingers
+    # fingers that share all four nets, model, width and length become one device of as many
+    # fingers; drain and source may be swapped between fingers
     groups = defaultdict(list)
     for line in lines:
         words = line.split()
@@ -31,7 +31,7 @@ def simplify(lines):
             params = dict(word.split("=", 1) for word in words[6:])
             if "l" not in params or "w" not in params:
                 raise ValueError(f"no w or l in: {line}")
-            groups[(tuple(sorted((drain, source))), gate, body, model, params["l"])].append(words)
+            groups[(tuple(sorted((drain, source))), gate, body, model, params["w"], params["l"])].append(words)
 
     out, written = [], set()
     for line in lines:
@@ -45,7 +45,7 @@ def simplify(lines):
         elif mos(words):
             drain, gate, source, body, model = words[1:6]
             params = dict(word.split("=", 1) for word in words[6:])
-            key = (tuple(sorted((drain, source))), gate, body, model, params["l"])
+            key = (tuple(sorted((drain, source))), gate, body, model, params["w"], params["l"])
             if key in written:
                 continue
             written.add(key)
@@ -61,6 +61,9 @@ def simplify(lines):
             for name in SUMMED:
                 if name in params:
                     merged[name] = f"{totals[name]:.6g}"
+            # each finger keeps its own width in the model, for the narrow-width effects
+            if len(groups[key]) > 1:
+                merged["ng"] = str(len(groups[key]))
             out.append(" ".join(words[:6] + [f"{name}={value}" for name, value in merged.items()]))
         else:
             out.append(line.rstrip())

@@ -23,11 +23,13 @@ def test_fingers_merged_with_their_junctions():
     assert float(params["ad"]) == pytest.approx(1.2e-12)
     assert float(params["as"]) == pytest.approx(0.6e-12)
     assert float(params["pd"]) == pytest.approx(8e-6)
+    assert params["ng"] == "2"
 
 
-def test_other_lengths_and_nets_kept_apart():
+def test_other_sizes_and_nets_kept_apart():
     merged = devices(simulated.simplify(CASE.read_text().splitlines()))
-    assert "X2" in merged and "X3" in merged
+    assert "X2" in merged and "X3" in merged and "X8" in merged
+    assert "ng=" not in " ".join(merged["X2"])
     assert merged["X7"][1:] == ["SA", "net_1", "VSS", "rppd", "l=46u", "w=4u"]
 
 
