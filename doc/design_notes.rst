@@ -645,6 +645,21 @@ dummies and take the schematic's selft = 0, which a layout cannot carry (see NaN
 self-heating in sleep above). This is done for the PTAT core and the legs. The core's own
 configuration simulates the extracted netlists as they are.
 
+The first merge summed the widths into one finger. PSP then modelled each leg section as one
+15 um wide device instead of ten fingers of 1.5 um, and lost the narrow-width shift that the
+sizes were fitted with: the CI run of 02879b2 gave a leg error at ready of 1.50% at tt, a
+ready margin of 0.24 us at ss_cold and a wake overshoot of 9.76% at ss_cold. The merged device
+now keeps the count of its fingers (ng), as the schematic's leg devices do, and the
+whole-circuit bench at tt gave 0.46% and 1.01 us again (against 0.47% and 1.01 us with every
+finger simulated, bench runs at tt).
+
+In the same CI run the planted fault hot_copy_full_width was not counted as caught. The model
+bench of the faulted copy stopped at ss_cold, because one of the nine starts of a wake fit did
+not converge in 3,000 iterations, while the other eight did. The settling term of the fit's
+cost is a step function of the poles, on which a start can circle. A start that does not
+converge is now dropped, and the fit fails only when none converges. Every start converged in
+the runs of the design itself, so their fits are unchanged.
+
 The start-up and hot-end faults patched the schematic only, which no longer reaches the
 simulation once the leaf is drawn. Each now patches the schematic and the layout alike, so
 that the layout still matches the schematic and the fault is simulated from the extraction.
