@@ -4,7 +4,8 @@ ptat start-up over supply sequences and enable toggles
 .include $ROOT/spice/oribrix_core.spice
 .param forced=1 code_x=32
 * gear integration: on trapezoidal steps the vddl cycle at ff_hot stopped with a time step too
-* small in Q1 at 143 us, once the drawn dac array joined the core
+* small in Q1 at 143 us, once the drawn dac array joined the core. With the ptat core extracted
+* it stopped there in Q2 on a 200 ns largest step too, so the step is 100 ns.
 .option method=gear
 
 * vdd first and fast, then vddl and enable; an enable toggle; vddl first with a slow vdd ramp;
@@ -43,7 +44,7 @@ print forced_mv
 set forced_value = "$&forced_mv"
 alterparam forced=0
 reset
-tran 20n 285u 0 200n
+tran 20n 285u 0 100n
 let drop = v(xdut.xptat.r2) - v(xdut.xptat.e2)
 * resampled on the 20 ns step, so that index k is k times 20 ns
 linearize drop
