@@ -665,7 +665,7 @@ fell for its VDDL cycle, with a time step too small in a unit of Q2 of the extra
 on gear integration with a 200 ns largest step and selft = 0. The deck of that run, run by
 hand with a 100 ns largest step, ran to its end and gave a current ratio of 1.00 at ff_hot,
 tt and ss_cold (81, 66 and 72 s), and the bench now takes 100 ns. Gear of second order
-(maxord=2) on 200 ns gave no start at all (a current ratio of 0) and was not kept.
+(maxord=2) on 200 ns gave a current ratio of 0 at ff_hot and was not kept.
 
 The start-up and hot-end faults patched the schematic only, which no longer reaches the
 simulation once the leaf is drawn. Each now patches the schematic and the layout alike, so
