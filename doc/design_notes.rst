@@ -670,3 +670,37 @@ tt and ss_cold (81, 66 and 72 s), and the bench now takes 100 ns. Gear of second
 The start-up and hot-end faults patched the schematic only, which no longer reaches the
 simulation once the leaf is drawn. Each now patches the schematic and the layout alike, so
 that the layout still matches the schematic and the fault is simulated from the extraction.
+
+Figures with the matched core drawn
+-----------------------------------
+
+The CI run of a5d5e40 simulates the trim DAC, the PTAT core, the summing mirror and the output
+legs from their extraction, and every row of signoff/oribrix.toml was met. Against the CI run
+of de529ea, where only the trim DAC was extracted, the rows that moved most were these.
+
+========================  =========  =========  ==============================================
+Row                       de529ea    a5d5e40    Where
+========================  =========  =========  ==============================================
+function_typical          0.38%      0.46%      tt
+function_corners          0.78 us    0.28 us    ss_cold, the READY margin
+span_error_mismatch       0.90%      1.19%      tt, high range, 11.5 kOhm, sample 4
+settling                  4.22 us    4.41 us    ss_cold, low range
+wake_overshoot            9.0%       9.6%       ss_cold, high range
+compliance_peak           0.027%     0.030%     ss_cold
+dac_dnl                   0.25 LSB   0.28 LSB   ss_cold, low range, sample 6
+imbalance_drift           0.059%     0.052%     ss_cold, low range, sample 6
+========================  =========  =========  ==============================================
+
+The estimated 0.3 pF on the leg gate line LG was dropped for the legs' own 117 fF, so LG moves
+faster at wake. At tt the low range's overshoot rose from 1.9% to 4.2% and its settling from
+3.62 to 3.85 us (wake bench runs at tt, before and after). The extracted netlists also number
+their devices apart from the schematic's, so each mismatch sample draws on other devices, and
+the spread of ten samples is not comparable one for one. The span bench at tt with only the
+PTAT core extracted gave 1.47% under mismatch and with only the summing mirror 1.11%, against
+0.90% with both as schematics (bench runs at tt). Which devices widen the spread was not traced.
+
+The run took 169.4 CPU minutes (167.9 user and 1.5 system) in 32.2 minutes of wall time, against
+142.9 for de529ea. Other simulations shared the machine during it, so the durations of its run
+folders, which add up to 199 minutes, overstate each bench: the whole-circuit bench 48.1, trim
+40.6, dnl 33.1, span 24.9, wake 13.1, the model 9.3 and its fault 8.9, sleep 7.5, start-up 3.7
+and its fault 3.0. Merging the legs' fingers took back most of the legs' share (see above).

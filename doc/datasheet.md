@@ -43,35 +43,35 @@ The gauge's 11.5 kOhm end at full strain and 125 C puts the legs at about 1.52 V
 
 ## Electrical characteristics
 
-Every figure is from the CI run of revision de529ea (`.ci/run` on a clean clone), before trim unless the row says otherwise. "Transistors" means the drawn xschem schematics of every leaf with the trim DAC extracted from its drawn layout. Minimum and maximum are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives) and over the mismatch samples where the row has them. The typical column is tt without mismatch.
+Every figure is from the CI run of revision a5d5e40 (`.ci/run` on a clean clone), before trim unless the row says otherwise. "Transistors" means the trim DAC, the PTAT core, the summing mirror and the output legs extracted from their drawn layouts, and ctat_core, ctat_ota, level_shifter and seq_power as drawn xschem schematics. Minimum and maximum are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives) and over the mismatch samples where the row has them. The typical column is tt without mismatch.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Leg current, low range | 27 C, code 32, 8.5 kOhm | 22.8 | 25.1 | 27.9 | uA | transistors, span bench |
-| Leg current, high range | 27 C, code 32, 8.5 kOhm | 91.3 | 100.2 | 111.5 | uA | transistors, span bench |
-| Leg error against nominal at READY | tt, code 32, both ranges, 11.5 kOhm at full strain | | 0.38 | | % | transistors, top bench |
-| Bridge span error, -40 to 125 C | before trim, both ranges, 8.5 and 11.5 kOhm | | 0.65 | 0.68 | % | transistors, span bench |
-| Bridge span error under mismatch | tt, 40 samples, before trim | 0.38 | | 0.90 | % | transistors, span bench |
-| Trim step (LSB) | against leg A, under mismatch | 0.100 | | 0.105 | % | extracted array, dnl bench |
-| Trim reach, code 0 | against leg A | -3.72 | | -2.81 | % | extracted array, dnl bench |
-| Trim reach, code 63 | against leg A | 2.67 | | 3.77 | % | extracted array, dnl bench |
-| DNL | under mismatch, both ranges, in the core | | | 0.25 | LSB | extracted array, dnl bench |
+| Leg current, low range | 27 C, code 32, 8.5 kOhm | 22.9 | 25.1 | 27.9 | uA | transistors, span bench |
+| Leg current, high range | 27 C, code 32, 8.5 kOhm | 91.3 | 100.2 | 111.3 | uA | transistors, span bench |
+| Leg error against nominal at READY | tt, code 32, both ranges, 11.5 kOhm at full strain | | 0.46 | | % | transistors, top bench |
+| Bridge span error, -40 to 125 C | before trim, both ranges, 8.5 and 11.5 kOhm | | 0.64 | 0.66 | % | transistors, span bench |
+| Bridge span error under mismatch | tt, 40 samples, before trim | 0.33 | | 1.19 | % | transistors, span bench |
+| Trim step (LSB) | against leg A, under mismatch | 0.101 | | 0.105 | % | extracted array, dnl bench |
+| Trim reach, code 0 | against leg A | -3.67 | | -2.96 | % | extracted array, dnl bench |
+| Trim reach, code 63 | against leg A | 2.81 | | 3.52 | % | extracted array, dnl bench |
+| DNL | under mismatch, both ranges, in the core | | | 0.28 | LSB | extracted array, dnl bench |
 | DNL | under mismatch, both ranges, the array alone | | | 0.18 | LSB | extracted array, trim_dac configuration |
-| Smallest code step | under mismatch, in the core | 0.75 | | | LSB | extracted array, dnl bench |
+| Smallest code step | under mismatch, in the core | 0.87 | | | LSB | extracted array, dnl bench |
 | Additivity of the bit weights | codes 31 and 15, under mismatch | | | 0.005 | LSB | extracted array, dnl bench |
-| Imbalance left by the code search | 27 C, gauge mismatch +/-2.4% | | | 0.053 | % | transistors, after trim |
-| Imbalance drift, -40 to 125 C | trimmed at 27 C, under mismatch | | | 0.059 | % | transistors, after trim |
-| Settling to 0.1% after enable | codes 32 and 57 on 8.5 and 11.5 kOhm at full strain, and 50 C | | 3.61 | 4.22 | us | transistors, wake bench |
-| Overshoot at wake | both ranges | | 8.2 | 9.0 | % | transistors, wake bench |
-| READY margin after settling | every wake of the top bench | 0.78 | 1.38 | | us | transistors, top bench |
-| Leg current change, 0 to 1.4 V | high range | | 0.021 | 0.023 | % | transistors, compliance bench |
-| Leg current change, 0 to 1.7 V | high range | | 0.026 | 0.027 | % | transistors, compliance bench |
+| Imbalance left by the code search | 27 C, gauge mismatch +/-2.4% | | | 0.051 | % | transistors, after trim |
+| Imbalance drift, -40 to 125 C | trimmed at 27 C, under mismatch | | | 0.052 | % | transistors, after trim |
+| Settling to 0.1% after enable | codes 32 and 57 on 8.5 and 11.5 kOhm at full strain, and 50 C | | 3.85 | 4.41 | us | transistors, wake bench |
+| Overshoot at wake | both ranges | | 8.5 | 9.6 | % | transistors, wake bench |
+| READY margin after settling | every wake of the top bench | 0.28 | 1.01 | | us | transistors, top bench |
+| Leg current change, 0 to 1.4 V | high range | | 0.023 | 0.025 | % | transistors, compliance bench |
+| Leg current change, 0 to 1.7 V | high range | | 0.028 | 0.030 | % | transistors, compliance bench |
 | Supply current beyond the legs | tt, low range and high range, core and level shifters | | 32.3 / 44.7 | | uA | transistors, supply bench |
-| Power-down current, 125 C | both supplies, clock stopped | 0.030 | 0.13 | 0.66 | uA | transistors, sleep bench |
-| CTAT loop phase margin | | 67.7 | 71.3 | 79.7 | deg | transistors, loop bench |
+| Power-down current, 125 C | both supplies, clock stopped | 0.031 | 0.14 | 0.66 | uA | transistors, sleep bench |
+| CTAT loop phase margin | | 67.6 | 71.4 | 79.7 | deg | transistors, loop bench |
 | npn13G2 collector-emitter voltage | every state of the top bench | | 0.71 | 0.80 | V | transistors, top bench |
 
-Most of the power-down current at ff_hot (0.64 uA) is the leakage from VDDL of the always-on latches and flip-flops beside the switched sequencer. The sleep bench stops the clock as WAKE falls, so the figure holds for a stopped clock. The supply figure holds the analog core with its level shifters, and leaves out the sequencer and the always-on cells, which draw from VDDL while awake and were not measured. The stretch targets of 1% span error and 2 us settling are printed in CI. The span error holds the 1% stretch target without mismatch (0.68%), and settling misses the 2 us stretch target at every corner.
+Most of the power-down current at ff_hot (0.64 uA) is the leakage from VDDL of the always-on latches and flip-flops beside the switched sequencer. The sleep bench stops the clock as WAKE falls, so the figure holds for a stopped clock. The supply figure holds the analog core with its level shifters, and leaves out the sequencer and the always-on cells, which draw from VDDL while awake and were not measured. The stretch targets of 1% span error and 2 us settling are printed in CI. The span error holds the 1% stretch target without mismatch (0.66%), and settling misses the 2 us stretch target at every corner.
 
 ![Leg A current against its nominal value over temperature, both ranges, three corners](leg_current.png)
 
@@ -85,7 +85,13 @@ Most of the power-down current at ff_hot (0.64 uA) is the leakage from VDDL of t
 
 ![The drawn trim DAC array](trim_dac_layout.png)
 
-The curves are drawn by `make plots RUN=<signoff run folder>` (doc/plots.py) from the run folders of the CI run named above. The layout picture is rendered from the drawn GDS by layout/render.py.
+![The drawn PTAT core](ptat_core_layout.png)
+
+![The drawn output legs](output_legs_layout.png)
+
+![The drawn summing mirror](sum_mirror_layout.png)
+
+The curves are drawn by `make plots RUN=<signoff run folder>` (doc/plots.py) from the run folders of the CI run named above. The layout pictures are rendered from the drawn GDS by layout/render.py.
 
 ## Trim procedure
 
@@ -106,7 +112,7 @@ The times hold for the 1 MHz clock. The sequencer sees WAKE two falling CLK edge
 
 ## Model
 
-model/oribrix.va is a Verilog-A view of the whole source for OpenVAF with the ports of oribrix_core (VDD, VDDL, VSS, EN, RANGE, TRIM0 to TRIM5, LEG_A, LEG_B). It is compiled with `openvaf model/oribrix.va -o oribrix.osdi` and loaded in ngspice with `osdi oribrix.osdi`, then instantiated as a device with a `.model NAME oribrix_va` card. Its defaults are the fit at the typical corner, and the model bench writes the fitted card of each corner (oribrix_fit.mod in its run folder). In the CI run it agreed with the transistors within 0.017% over -40 to 125 C at temperatures, codes and gauges that the fit did not use, and its settling to 0.1% on a high-range wake that the fit did not use came within 0.046 us of the transistors'. The model carries no mismatch and no layout effect.
+model/oribrix.va is a Verilog-A view of the whole source for OpenVAF with the ports of oribrix_core (VDD, VDDL, VSS, EN, RANGE, TRIM0 to TRIM5, LEG_A, LEG_B). It is compiled with `openvaf model/oribrix.va -o oribrix.osdi` and loaded in ngspice with `osdi oribrix.osdi`, then instantiated as a device with a `.model NAME oribrix_va` card. Its defaults are the fit at the typical corner, and the model bench writes the fitted card of each corner (oribrix_fit.mod in its run folder). In the CI run it agreed with the transistors within 0.017% over -40 to 125 C at temperatures, codes and gauges that the fit did not use, and its settling to 0.1% on a high-range wake that the fit did not use came within 0.036 us of the transistors'. The model carries no mismatch and no layout effect.
 
 ## Open rows
 
