@@ -704,3 +704,27 @@ The run took 169.4 CPU minutes (167.9 user and 1.5 system) in 32.2 minutes of wa
 folders, which add up to 199 minutes, overstate each bench: the whole-circuit bench 48.1, trim
 40.6, dnl 33.1, span 24.9, wake 13.1, the model 9.3 and its fault 8.9, sleep 7.5, start-up 3.7
 and its fault 3.0. Merging the legs' fingers took back most of the legs' share (see above).
+
+Drawing the rest of the core
+----------------------------
+
+ctat_core, ctat_ota, level_shifter and seq_power are drawn by layout/ctat_core.tcl,
+layout/ctat_ota.tcl, layout/level_shifter.tcl and layout/seq_power.tcl, and pass DRC and LVS in
+signoff/oribrix_core.toml. Two DRC failures were met.
+
+* The thin-oxide NMOS of the wake inverter is 0.15 um wide. The generator leads its source and
+  drain contacts out at the diffusion's ends, 0.08 um across from the ends of a full-length gate
+  contact strip (M1.b, 4 errors). The gate contact now covers half the gate (polycov 50).
+* The thick-oxide well ties of the OTA sat 0.6 um inside their wells against the 0.62 um that a
+  tie inside ThickGateOx needs (NW.e1, 3 errors). The wells are 0.2 um larger.
+
+With every leaf extracted, signoff/oribrix_core.toml met its rows: 0.025% from 0 to 1.4 V at
+ff_hot and a CTAT loop phase margin of 62.9 degrees at ff_hot (70.3 at ss_cold), against 67.6
+degrees with ctat_core and ctat_ota as schematics (``signoff run signoff/oribrix_core.toml``
+on the working tree of b4d03b7 with the four layouts added). In the whole circuit the same
+leaves moved the wake: at tt the wake bench gave 12.5% overshoot in the high range, past the
+10% project row, and the whole-circuit bench a READY margin of -1.50 us. With level_shifter and
+seq_power extracted and the CTAT generator as schematics the wake gave 8.5%, and with the CTAT
+generator extracted and the others as schematics 12.5% (wake bench runs at tt). The cause lies
+in the extracted CTAT generator and was not traced further, so signoff/oribrix.toml still
+simulates those four leaves as schematics, and the miss is listed in signoff/pending.
