@@ -17,7 +17,10 @@ The run was::
 on revision 1ae345d, with the four and thirty-two unit delta-VBE pair and the switched
 sequencer supply. None of these benches runs the sequencer. Two mismatch samples were drawn
 where a row has samples. The slow and cold
-crossing (ss, 3.0 V, -40 C) is the ss_cold corner of CI and is not repeated here.
+crossing (ss, 3.0 V, -40 C) is the ss_cold corner of CI and is not repeated here. The slow
+and hot crossing at the low supply (ss, 3.0 V, 125 C, wcs passives, VDDL 1.08 V) is run in CI
+as the ss_cold corner at 125 C, for the wake and whole-circuit rows settling_slow_hot,
+overshoot_slow_hot and function_slow_hot.
 
 Corners
 -------

@@ -728,3 +728,43 @@ seq_power extracted and the CTAT generator as schematics the wake gave 8.5%, and
 generator extracted and the others as schematics 12.5% (wake bench runs at tt). The cause lies
 in the extracted CTAT generator and was not traced further, so signoff/oribrix.toml still
 simulates those four leaves as schematics, and the miss is listed in signoff/pending.
+
+Wake settling at ss, 3.0 V and 125 C
+------------------------------------
+
+No bench ran slow transistors at the low supply and 125 C until the rows settling_slow_hot,
+overshoot_slow_hot and function_slow_hot ran the ss_cold corner at 125 C. There the legs
+settled 5.27 us after enable in the low range and 5.19 us in the high range, and READY rose
+0.60 us before them (bench runs, wake and top, 6a95674, extracted PTAT core). Both legs lagged
+together. The start-up held PG at VDD for 0.75 us after enable, and the cascode bias PC came
+down only when the core's own copy through MPB1 and MNB2 pulled it, so no output current
+flowed for 1.25 us. The start-up then released at about 40% of the working current, and the
+core climbed the rest of the way on its own loop with a time constant of about 0.6 us. That
+time constant is the sum of the PG and N1 poles divided by one less the core's loop gain. PG
+carried sixteen 4/8 um PMOS gates against 2 uA of diode, and the NMOS pair at W/L 2 sat in
+moderate inversion, where its 1/gm, and with it the loop gain, is largest at ss and 125 C.
+
+The NMOS pair is now two 16/4 um fingers a side in ABBA, the same 128 um2 at W/L 8, which
+brings it near weak inversion and lowers the loop gain. The PMOS unit of the core mirror and
+its copies is 2/8 um, half the gate area on PG at 1.4 times the overdrive, so each copy's
+current spread is unchanged to first order. MPB is 1/18 um, so that PC keeps about two of the mirror's
+new overdrives below VDD. MSU2, an 8 to 1 copy of the start-up's pull on X, pulls PC down with
+PG so that the cascodes conduct as soon as the core does, and MSU is 2/2 um, which takes about
+50 fF off X. With these changes the legs settle in 4.30 us at worst at ss, 3.0 V, 125 C, READY
+rises 0.43 us after them there, and the overshoot at wake is 7.96% at worst against 9.6%
+(bench runs, wake and top at every corner, extracted PTAT core, before trim). The PTAT current
+is 0.2 to 0.5% higher than before, from the pair's drain voltages, which differ by 0.7 V
+and matter more at L = 4 um.
+
+Three other changes were tried on the extracted netlist first. A 3/6 um PMOS unit gave
+4.40 us, but widened the spread of the mirror's copies by a third, and the span error under
+mismatch reached 2.34% in 30 samples at tt. The NMOS pair at 64/2 um gave 3.70 us but moved the
+PTAT current by 0.6% at -40 C and 2.2% at ff_hot, because the drain voltages differ. Moving X's
+tracks away from EN_B in the layout gave 4.0 us but coupled X to NB and SD, which rise as the
+core starts, so the start-up released late and the high range overshot 11.1% at tt and 14.0%
+at ff_hot. The tracks keep their order.
+
+The drawn core changes the mismatch draws, because the extraction numbers the devices anew.
+On the same draws (30 samples at tt, span bench) the old device sizes gave a span error
+spread of 0.44% sigma and 2.22% at worst, and the new sizes 0.42% and 2.14%. The old layout's
+own draws gave 0.30% and 1.33%, so the wider spread is the draw, not the sizes.

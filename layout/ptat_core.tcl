@@ -281,33 +281,53 @@ drop L E2 [seg_x 7] [expr {$ry + $head}]
 
 # nmos, in the substrate
 
-# diffusions aligned at the top edge
+# the pair as two fingers each in ABBA, diffusions aligned at the top edge
 set ntop 60.0
-set mn1 [fet nmos 16 8 90.0 $ntop]
-set mn2 [fet nmos 16 8 99.6 $ntop]
-join_gates $mn1 $mn2
-diode $mn1
-drop L E1 [src_x $mn1] [cont_y $mn1]
-drop L N1 [expr {([drn_x $mn1] + [src_x $mn2]) / 2}] [gate_y $mn1]
-drop L R2 [src_x $mn2] [cont_y $mn2]
-drop L PG [drn_x $mn2] [cont_y $mn2]
-
-# bias, start-up and off switches, in pairs sharing a gate
-set x 107.0
-set small {}
-foreach {type w l} {nmos 2 4  nmos 2 4  nmos 2 4  nmos 2 4  nmos 0.5 16  nmos 4 4  nmos 1 0.5  nmos 1 0.5} {
-    set x [expr {$x + $l / 2.0 + 0.34}]
-    lappend small [fet $type $w $l $x $ntop]
-    set x [expr {$x + $l / 2.0 + 0.34 + ([llength $small] % 2 ? 1.2 : 2.5)}]
+set nx 88.0
+set fingers {}
+foreach name {MN1 MN2 MN2 MN1} {
+    set d [fet nmos 16 4 $nx $ntop]
+    if {[llength $fingers]} {
+        join_gates [lindex $fingers end] $d
+    }
+    lappend fingers $d
+    if {$name eq "MN1"} {
+        diode $d
+        drop L E1 [src_x $d] [cont_y $d]
+    } else {
+        drop L R2 [src_x $d] [cont_y $d]
+        drop L PG [drn_x $d] [cont_y $d]
+    }
+    set nx [expr {$nx + 6.0}]
 }
-lassign $small mnb1 mnb2 msd msc msk msu moff3 moff4
+lassign $fingers mn1a mn2a mn2b
+drop L N1 [expr {([drn_x $mn2a] + [src_x $mn2b]) / 2}] [gate_y $mn2a]
+
+# bias, start-up and off switches, in groups sharing a gate
 set nrail [expr {$ntop - 5.5}]
 set nrail_low [expr {$ntop - 17.5}]
-foreach {a b gate} [list $mnb1 $mnb2 NB $msd $msc SD $msk $msu X $moff3 $moff4 EN_B] {
-    join_gates $a $b
+set groups {
+    NB   {mnb1 2 4  mnb2 2 4}
+    SD   {msd 2 4  msc 2 4}
+    X    {msk 0.5 16  msu 2 2  msu2 1 4}
+    EN_B {moff3 1 0.5  moff4 1 0.5}
+}
+set x 111.0
+foreach {gate members} $groups {
+    set group {}
+    foreach {name w l} $members {
+        set x [expr {$x + $l / 2.0 + 0.34}]
+        set $name [fet nmos $w $l $x $ntop]
+        source_to [set $name] $nrail
+        if {[llength $group]} {
+            join_gates [lindex $group end] [set $name]
+        }
+        lappend group [set $name]
+        set x [expr {$x + $l / 2.0 + 1.54}]
+    }
+    set x [expr {$x + 1.3}]
+    lassign $group a b
     drop L $gate [expr {([drn_x $a] + [src_x $b]) / 2}] [gate_y $a]
-    source_to $a $nrail
-    source_to $b $nrail
 }
 diode $mnb1
 diode $msd
@@ -315,10 +335,11 @@ diode $msk
 drop L PC [drn_x $mnb2] [cont_y $mnb2]
 drop L X [drn_x $msc] [cont_y $msc]
 drop L PG [drn_x $msu] [cont_y $msu]
+drop L PC [drn_x $msu2] [cont_y $msu2]
 drop L X [drn_x $moff3] [cont_y $moff3]
 drop L N1 [drn_x $moff4] [cont_y $moff4]
 # substrate ties
-set tie_x 105.4
+set tie_x 109.4
 tie $tie_x [expr {$nrail - 0.36}] [expr {[drn_x $moff4] + 1.0}] $nrail hvptap hvptapc
 tie 85.0 [expr {$nrail_low - 0.36}] [expr {$tie_x + 0.36}] $nrail_low hvptap hvptapc
 tie $tie_x [expr {$nrail_low - 0.36}] [expr {$tie_x + 0.36}] $nrail hvptap hvptapc
@@ -345,11 +366,13 @@ set mirror {D MSR MO2 MO5 MO4 MO1 MO6 MP1 MP2 MP2 MP1 MO7 MO1 MO4 MO3 MPB1 D}
 array set mirror_net {MP1 S1 MP2 S2 MO1 O1 MO2 O2 MO3 O3 MO4 O4 MO5 O5 MO6 O6 MO7 O7 MSR SD MPB1 NB}
 set mx 16.0
 set mpitch 9.6
-set mtop [expr {$rail_a + 0.36 + 1.0 + 4.0}]
+set unit_w 2
+set unit_l 8
+set mtop [expr {$rail_a + 0.36 + 1.0 + $unit_w}]
 proc mirror_x {k} { return [expr {$::mx + $k * $::mpitch}] }
 set k 0
 foreach name $mirror {
-    set d [fet pmos 4 8 [mirror_x $k] $mtop]
+    set d [fet pmos $unit_w $unit_l [mirror_x $k] $mtop]
     set m($k) $d
     source_to $d [expr {$rail_a + 0.18}]
     if {$name eq "D"} {
@@ -389,7 +412,7 @@ set msp [fet pmos 0.5 100 72.0 $ttop]
 source_to $msp [expr {$rail_c + 0.18}]
 drop U X [drn_x $msp] [cont_y $msp]
 drop U EN_B 30.0 [gate_y $msp]
-set mpb [fet pmos 1 9 132.0 $ttop]
+set mpb [fet pmos 1 18 134.0 $ttop]
 source_to $mpb [expr {$rail_c + 0.18}]
 diode $mpb
 drop U PC [drn_x $mpb] [cont_y $mpb]

@@ -15,69 +15,69 @@ module oribrix_va(VDD, VDDL, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, 
 
     // ptat core
     parameter real area_ratio = 8.0 from (1:inf);
-    parameter real rp = 25.86e3 from (0:inf);
-    parameter real rp_tc1 = 1.722e-05;
-    parameter real rp_tc2 = 2.915e-07;
+    parameter real rp = 25.7e3 from (0:inf);
+    parameter real rp_tc1 = 2.511e-05;
+    parameter real rp_tc2 = 2.174e-07;
 
     // ctat generator
-    parameter real vbe0 = 0.6848 from (0:inf);
-    parameter real vgap = 0.983 from (0:inf);
-    parameter real eta = 3.006;
+    parameter real vbe0 = 0.685 from (0:inf);
+    parameter real vgap = 0.9833 from (0:inf);
+    parameter real eta = 2.994;
     parameter real rc = 274.4e3 from (0:inf);
     parameter real rc_tc1 = 0.0001697;
-    parameter real rc_tc2 = 4.115e-07;
+    parameter real rc_tc2 = 4.117e-07;
 
     // hot-end rectifier
-    parameter real hot_p = 0.5009 from [0:inf);
-    parameter real hot_c = 0.4969 from [0:inf);
-    parameter real hot_knee = 5.024e-09 from (0:inf);
+    parameter real hot_p = 0.501 from [0:inf);
+    parameter real hot_c = 0.4965 from [0:inf);
+    parameter real hot_knee = 3.991e-09 from (0:inf);
 
     // summing node
     parameter real sum_p = 1.0;
     parameter real sum_c = 0.9999;
-    parameter real sum_hot = 0.34;
+    parameter real sum_hot = 0.3344;
 
     // legs in the low and high range
-    parameter real gain_low = 5.477 from (0:inf);
+    parameter real gain_low = 5.483 from (0:inf);
     parameter real gain_high = 21.91 from (0:inf);
-    parameter real gain_tc1_low = -1.224e-05;
-    parameter real gain_tc2_low = 4.699e-08;
-    parameter real gain_tc1_high = -1.223e-05;
-    parameter real gain_tc2_high = 4.6e-08;
-    parameter real ratio_low = 0.9684 from (0:inf);
-    parameter real ratio_high = 0.9684 from (0:inf);
-    parameter real ratio_tc1_low = -1.934e-06;
-    parameter real ratio_tc1_high = -1.928e-06;
-    parameter real gout_low = 0.0001305;
-    parameter real gout_high = 0.0001197;
+    parameter real gain_tc1_low = -1.294e-05;
+    parameter real gain_tc2_low = 4.795e-08;
+    parameter real gain_tc1_high = -1.277e-05;
+    parameter real gain_tc2_high = 4.632e-08;
+    parameter real ratio_low = 0.968 from (0:inf);
+    parameter real ratio_high = 0.968 from (0:inf);
+    parameter real ratio_tc1_low = -2.5e-06;
+    parameter real ratio_tc1_high = -2.497e-06;
+    parameter real gout_low = 0.0001455;
+    parameter real gout_high = 0.0001352;
     parameter real vhead = 0.9 from (0:inf);
     parameter real vhead_width = 0.05 from (0:inf);
 
     // dac bit weights as a share of leg a
-    parameter real bit0_low = 0.001031;
-    parameter real bit1_low = 0.002062;
-    parameter real bit2_low = 0.004123;
-    parameter real bit3_low = 0.008246;
-    parameter real bit4_low = 0.01649;
-    parameter real bit5_low = 0.03298;
+    parameter real bit0_low = 0.001033;
+    parameter real bit1_low = 0.002066;
+    parameter real bit2_low = 0.004133;
+    parameter real bit3_low = 0.008266;
+    parameter real bit4_low = 0.01653;
+    parameter real bit5_low = 0.03306;
     parameter real bit0_high = 0.00103;
     parameter real bit1_high = 0.002059;
-    parameter real bit2_high = 0.004119;
+    parameter real bit2_high = 0.004118;
     parameter real bit3_high = 0.008237;
     parameter real bit4_high = 0.01647;
     parameter real bit5_high = 0.03295;
-    parameter real bit0_tc_low = 6.593e-05;
-    parameter real bit1_tc_low = 6.594e-05;
-    parameter real bit2_tc_low = 6.594e-05;
-    parameter real bit3_tc_low = 6.594e-05;
-    parameter real bit4_tc_low = 6.594e-05;
-    parameter real bit5_tc_low = 6.594e-05;
-    parameter real bit0_tc_high = 6.517e-05;
-    parameter real bit1_tc_high = 6.517e-05;
-    parameter real bit2_tc_high = 6.517e-05;
-    parameter real bit3_tc_high = 6.516e-05;
-    parameter real bit4_tc_high = 6.514e-05;
-    parameter real bit5_tc_high = 6.51e-05;
+    parameter real bit0_tc_low = 6.631e-05;
+    parameter real bit1_tc_low = 6.632e-05;
+    parameter real bit2_tc_low = 6.632e-05;
+    parameter real bit3_tc_low = 6.632e-05;
+    parameter real bit4_tc_low = 6.632e-05;
+    parameter real bit5_tc_low = 6.632e-05;
+    parameter real bit0_tc_high = 6.615e-05;
+    parameter real bit1_tc_high = 6.616e-05;
+    parameter real bit2_tc_high = 6.615e-05;
+    parameter real bit3_tc_high = 6.614e-05;
+    parameter real bit4_tc_high = 6.612e-05;
+    parameter real bit5_tc_high = 6.608e-05;
 
     // logic thresholds and the hold of range and trim
     parameter real vlogic = 0.03 from (0:inf);
@@ -87,30 +87,30 @@ module oribrix_va(VDD, VDDL, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, 
 
     // wake in each range: a dead time, then a chain of four equal real poles whose states are
     // weighted into the output
-    parameter real leg_delay_low = 8.093e-07 from [0:inf);
-    parameter real leg_tau_low = 1.676e-07 from (0:inf);
-    parameter real leg_c1_low = 1.555;
-    parameter real leg_c2_low = -2.701;
-    parameter real leg_c3_low = 3.013;
-    parameter real leg_c4_low = -0.867;
-    parameter real dac_delay_low = 2.028e-06 from [0:inf);
-    parameter real dac_tau_low = 3.239e-07 from (0:inf);
-    parameter real dac_c1_low = 2.882;
-    parameter real dac_c2_low = -3.163;
-    parameter real dac_c3_low = 1.761;
-    parameter real dac_c4_low = -0.48;
-    parameter real leg_delay_high = 7.728e-07 from [0:inf);
-    parameter real leg_tau_high = 1.295e-07 from (0:inf);
-    parameter real leg_c1_high = 2.38;
-    parameter real leg_c2_high = -4.148;
-    parameter real leg_c3_high = 3.842;
-    parameter real leg_c4_high = -1.075;
-    parameter real dac_delay_high = 1.293e-06 from [0:inf);
-    parameter real dac_tau_high = 3.437e-07 from (0:inf);
-    parameter real dac_c1_high = -0.7535;
-    parameter real dac_c2_high = 2.994;
-    parameter real dac_c3_high = -1.618;
-    parameter real dac_c4_high = 0.377;
+    parameter real leg_delay_low = 8.72e-07 from [0:inf);
+    parameter real leg_tau_low = 1.595e-07 from (0:inf);
+    parameter real leg_c1_low = 1.604;
+    parameter real leg_c2_low = -2.855;
+    parameter real leg_c3_low = 3.127;
+    parameter real leg_c4_low = -0.8766;
+    parameter real dac_delay_low = 1.975e-06 from [0:inf);
+    parameter real dac_tau_low = 2.639e-07 from (0:inf);
+    parameter real dac_c1_low = -1.005;
+    parameter real dac_c2_low = 5.963;
+    parameter real dac_c3_low = -5.724;
+    parameter real dac_c4_low = 1.766;
+    parameter real leg_delay_high = 7.953e-07 from [0:inf);
+    parameter real leg_tau_high = 1.381e-07 from (0:inf);
+    parameter real leg_c1_high = 2.099;
+    parameter real leg_c2_high = -3.892;
+    parameter real leg_c3_high = 3.799;
+    parameter real leg_c4_high = -1.006;
+    parameter real dac_delay_high = 1.387e-06 from [0:inf);
+    parameter real dac_tau_high = 3.521e-07 from (0:inf);
+    parameter real dac_c1_high = -0.7947;
+    parameter real dac_c2_high = 3.091;
+    parameter real dac_c3_high = -1.691;
+    parameter real dac_c4_high = 0.3943;
     parameter real gate_width = 5e-9 from (0:inf);
 
     // state nodes carry 1 mS, so their time constants set their capacitance

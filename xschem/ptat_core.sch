@@ -115,6 +115,8 @@ N 220 330 220 350 {lab=VSS}
 N 420 270 420 250 {lab=N1}
 N 420 300 420 330 {lab=VSS}
 N 420 330 420 350 {lab=VSS}
+N -220 -70 -220 -100 {lab=PC}
+N -220 -10 -220 20 {lab=VSS}
 C {iopin.sym} -560 -480 0 1 {name=p1 lab=PG}
 C {iopin.sym} 740 -280 0 0 {name=p2 lab=PC}
 C {iopin.sym} 920 -220 1 0 {name=p3 lab=IP_Q3}
@@ -129,12 +131,13 @@ C {iopin.sym} -500 260 0 1 {name=p11 lab=VSS}
 C {iopin.sym} -500 300 0 1 {name=p12 lab=EN}
 C {iopin.sym} -500 340 0 1 {name=p13 lab=EN_B}
 T {cascoded pmos mirror} 40 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 1 {name=MP1[1:2] l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 1 {name=MP1[1:2] l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -440 0 0 {name=l1 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MP2[1:2] l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MP2[1:2] l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -440 0 1 {name=l2 lab=VDD}
-T {two 4/8 units of 1 uA a side, 0.3 V overdrive
-every copy is a count of the same unit} 40 -540 0 0 0.2 0.2 {}
+T {two 2/8 units of 1 uA a side, 0.4 V overdrive
+every copy is a count of the same unit
+narrow units keep pg light, since its load sets the wake} 40 -540 0 0 0.2 0.2 {}
 C {lab_wire.sym} -20 -350 0 0 {name=l3 lab=S1}
 C {lab_wire.sym} 320 -350 0 0 {name=l4 lab=S2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 1 {name=MPC1 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -146,12 +149,14 @@ C {lab_pin.sym} 320 -300 0 1 {name=l8 lab=VDD}
 T {cascodes short,
 only hold vds} 60 -360 0 0 0.2 0.2 {}
 T {nmos pair} 40 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -180 0 1 {name=MN1 l=8u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -180 0 1 {name=MN1[1:2] l=4u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -180 0 0 {name=l9 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -180 0 0 {name=MN2 l=8u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -180 0 0 {name=MN2[1:2] l=4u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l10 lab=VSS}
 T {mn1 128 um2, offset near 0.6 mV of the 54 mV
-mn2 degenerated, same size, loop gain below one} 40 -100 0 0 0.2 0.2 {}
+mn2 degenerated, same size, loop gain below one
+w/l 8 keeps the pair near weak inversion, so the
+loop gain and the core's wake stay low at ss, 125 C} 40 -100 0 0 0.2 0.2 {}
 C {lab_wire.sym} 60 -230 0 0 {name=l11 lab=N1}
 C {lab_wire.sym} 260 -240 0 0 {name=l12 lab=PG}
 T {delta-vbe pair} 400 60 0 0 0.3 0.3 {}
@@ -180,7 +185,7 @@ C {lab_pin.sym} -320 -440 0 0 {name=l21 lab=VDD}
 T {0.42 to 0.46 uA at the corners,
 the threshold of the release} -380 -530 0 0 0.2 0.2 {}
 C {lab_wire.sym} -320 -280 0 0 {name=l22 lab=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -160 -360 0 0 {name=MSU l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 -360 0 0 {name=MSU l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 -310 0 1 {name=l23 lab=VSS}
 T {mirrors x's excess 32 to 1,
 the pull fades as x falls} -260 -300 0 0 0.2 0.2 {}
@@ -188,7 +193,15 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -200 -220 0 0 {name=MSK l=16u w=0.5u ng=1 m=1 mod
 C {lab_pin.sym} -180 -220 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} -180 -160 0 1 {name=l74 lab=VSS}
 T {diode on x} -300 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -500 -400 0 0 {name=MSR l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -240 -40 0 0 {name=MSU2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -260 -40 0 0 {name=l75 lab=X}
+C {lab_pin.sym} -220 -40 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} -220 20 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} -220 -100 0 1 {name=l78 lab=PC}
+T {msu2 pulls pc with pg, 8 to 1,
+so the cascodes conduct
+as soon as the core does} -380 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 -400 0 0 {name=MSR l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 -440 0 1 {name=l70 lab=VDD}
 C {lab_wire.sym} -480 -300 0 0 {name=l71 lab=SD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -460 -180 0 1 {name=MSD l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -200,42 +213,42 @@ msd, msc sink that copy against msp, so
 x falls once the core passes about 40%
 of its working current} -600 -90 0 0 0.2 0.2 {}
 T {cascode bias} 480 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MPB1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MPB1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -440 0 1 {name=l25 lab=VDD}
 C {lab_wire.sym} 520 -290 0 0 {name=l26 lab=NB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 -180 0 1 {name=MNB1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -120 0 0 {name=l27 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 -180 0 0 {name=MNB2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -120 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 -400 0 0 {name=MPB l=9u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -400 0 0 {name=MPB l=18u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -440 0 1 {name=l29 lab=VDD}
 T {mpb w/l a ninth of the core device,
-about 3 overdrives below vdd
+about 2 of its overdrives below vdd
 mpb1 one unit, not cascoded because
 pc does not exist before it runs} 480 -20 0 0 0.2 0.2 {}
 T {ptat outputs, unit copies} 880 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MO1[1:2] l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MO1[1:2] l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -440 0 1 {name=l30 lab=VDD}
 C {lab_wire.sym} 920 -350 0 0 {name=l31 lab=O1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MO1C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 0 {name=l32 lab=PC}
 C {lab_pin.sym} 920 -300 0 1 {name=l33 lab=VDD}
 T {q3 bias, 2 uA} 870 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -400 0 0 {name=MO2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -400 0 0 {name=MO2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -440 0 1 {name=l34 lab=VDD}
 C {lab_wire.sym} 1120 -350 0 0 {name=l35 lab=O2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MO2C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -300 0 0 {name=l36 lab=PC}
 C {lab_pin.sym} 1120 -300 0 1 {name=l37 lab=VDD}
 T {ota tail, 1 uA} 1070 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MO3 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MO3 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -440 0 1 {name=l38 lab=VDD}
 C {lab_wire.sym} 1320 -350 0 0 {name=l39 lab=O3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -300 0 0 {name=MO3C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -300 0 0 {name=l40 lab=PC}
 C {lab_pin.sym} 1320 -300 0 1 {name=l41 lab=VDD}
 T {ota nmos bias, 1 uA} 1270 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MO4[1:2] l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MO4[1:2] l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -440 0 1 {name=l42 lab=VDD}
 C {lab_wire.sym} 1520 -350 0 0 {name=l43 lab=O4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -300 0 0 {name=MO4C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -243,7 +256,7 @@ C {lab_pin.sym} 1480 -300 0 0 {name=l44 lab=PC}
 C {lab_pin.sym} 1520 -300 0 1 {name=l45 lab=VDD}
 T {ptat share of
 the sum, 2 uA} 1470 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -400 0 0 {name=MO5 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -400 0 0 {name=MO5 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -440 0 1 {name=l46 lab=VDD}
 C {lab_wire.sym} 1720 -350 0 0 {name=l47 lab=O5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=MO5C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -252,7 +265,7 @@ C {lab_pin.sym} 1720 -300 0 1 {name=l49 lab=VDD}
 T {rectifier sink, 1 uA,
 large because i_hot
 is a difference} 1670 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MO6 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MO6 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -440 0 1 {name=l50 lab=VDD}
 C {lab_wire.sym} 1920 -350 0 0 {name=l51 lab=O6}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -300 0 0 {name=MO6C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -260,7 +273,7 @@ C {lab_pin.sym} 1880 -300 0 0 {name=l52 lab=PC}
 C {lab_pin.sym} 1920 -300 0 1 {name=l53 lab=VDD}
 T {nmos cascode
 bias, 1 uA} 1870 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -400 0 0 {name=MO7 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -400 0 0 {name=MO7 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -440 0 1 {name=l54 lab=VDD}
 C {lab_wire.sym} 2120 -350 0 0 {name=l55 lab=O7}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -300 0 0 {name=MO7C l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -55,7 +55,7 @@ RANGE_IN and TRIM_IN are held in latches that close when WAKE rises, so a change
 Each cell is drawn in xschem as xschem/CELL.sch, with the reason for each size beside the device, and the build netlists those schematics with xschem into build/xschem/. The drawings are the sources: the symbols beside them set the order of each subcircuit's ports. Repeated units (the DAC's units and diode, the legs' sections, the copies of I_REF and I_DREF, Q2) are xschem instance arrays, and each element netlists as its own instance so that it takes its own mismatch draw. doc/ptat_core.png is the PTAT core's sheet, rendered in batch by `make pictures` (xschem's SVG export and rsvg-convert from Debian's librsvg2-bin). Every leaf is also drawn, each by one Magic script in layout/ that `make layout` runs into build/layout/CELL.gds, with the kit's device generators and straight tracks. The areas in the table are signoff's figures for those layouts.
 
 - trim_dac (layout/trim_dac.tcl) is a common-centroid array: the 32 diode units and the six groups share one centre in a 5 by 19 array with a ring of dummy units.
-- ptat_core (layout/ptat_core.tcl) places Q1's four and Q2's thirty-two units, the kit's npn13G2 cells, in one 8 by 8 array with Q1 at its centre and a ring of dummies. R_P is four 25.8 um segments of rppd between dummy segments, and the PMOS mirror and output units are interdigitated in one row with dummies at its ends.
+- ptat_core (layout/ptat_core.tcl) places Q1's four and Q2's thirty-two units, the kit's npn13G2 cells, in one 8 by 8 array with Q1 at its centre and a ring of dummies. R_P is four 25.8 um segments of rppd between dummy segments, the NMOS pair is two fingers a side in ABBA order, and the PMOS mirror and output units are interdigitated in one row with dummies at its ends.
 - output_legs (layout/output_legs.tcl) interleaves the four sections of leg A, of leg B and of the reference about one centre, each section's degeneration resistor beside its transistor in the same order, with dummies at the ends. The leg buses are 3 um wide, with VDD on Metal3 on either side of each.
 - sum_mirror (layout/sum_mirror.tcl) interdigitates the summing diode's four units and its copies (I_REF, I_DREF, the cascode bias, the kick and the fast-start sinks) in two rows about one centre, each copy of two or more units point-symmetric about it.
 - ctat_core (layout/ctat_core.tcl) places the CTAT mirror's units interdigitated in one row with dummies at its ends, R_C as twelve 44.75 um segments and R_Z as six 49.77 um segments of rppd with a dummy at each end, Q3 from the kit's cell in a substrate ring, and the 20 by 20 um MIM Miller capacitor.
