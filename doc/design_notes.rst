@@ -768,3 +768,20 @@ The drawn core changes the mismatch draws, because the extraction numbers the de
 On the same draws (30 samples at tt, span bench) the old device sizes gave a span error
 spread of 0.44% sigma and 2.22% at worst, and the new sizes 0.42% and 2.14%. The old layout's
 own draws gave 0.30% and 1.33%, so the wider spread is the draw, not the sizes.
+
+Low range leg matching
+----------------------
+
+The kit draws mismatch in the order of the netlist, so the redrawn PTAT core gave every
+later device a new draw. On the new draws leg B at code 63 reached only 2.21% above leg A in
+the low range at ss_cold (sample 7), against 2.4%, and the code search left 0.178% of
+imbalance against 0.1% (CI run of 20f0fdf). The low range runs section 1 of each leg alone,
+so its leg ratio rests on one 15 um2 PMOS a leg. The kit's VT spread of 1.2 mV on that area,
+over about 0.45 V of half-overdrive and degeneration, moves a leg by about 0.26%, and the
+DAC's 6.3% span covers the gauge's 2.4% mismatch only while the legs match within about
+0.8%. Section 1 of each leg and of the reference now has fingers of twice the width and
+length (3/2 um, the same W/L), which halves that spread. On 30 samples at ss_cold in the
+low range leg B at code 0 is -3.17% of leg A with a sigma of 0.20%, and at code 63 +3.32% with
+a sigma of 0.26%, so the mean less three sigma clears 2.4% at both ends (dnl bench, 30
+samples). The leg gate line carries 95 um2 more gate, and the wake moved by under 0.01 us
+(wake bench at every corner).

@@ -109,6 +109,10 @@ set cascode_a [device 1.5 0.5 10]
 set main_b [device 1.45 1 10]
 set cascode_b [device 1.45 0.5 10]
 set main_r [device 1.5 1 1]
+# section 1 alone carries the low range, so its fingers are twice as wide and long
+set main_a1 [device 3 2 10]
+set main_b1 [device 2.9 2 10]
+set main_r1 [device 3 2 1]
 set cascode_r [device 1.5 0.5 1]
 set switch [device 1 0.5 1]
 set switch_wide [device 2 0.5 1]
@@ -233,8 +237,11 @@ proc shifted {x0 list} {
     return $out
 }
 
-# leg section, a or b: ten fingers of the mirror under ten of the cascode, the rppd below
-proc leg_section {x0 main cascode seg l w gate leg} {
+# leg section, a or b: ten fingers of the mirror under ten of the cascode, the rppd below;
+# main_w and main_l are one mirror finger, w one cascode finger
+proc leg_section {x0 main cascode seg l w gate leg main_w main_l} {
+    set pitch [expr {$main_l + 0.38}]
+    set half [expr {5 * $pitch}]
     place $main $x0 $::main_y
     place $cascode $x0 $::cascode_y
     set xs [shifted $x0 [offsets 4 4.48]]
@@ -244,17 +251,17 @@ proc leg_section {x0 main cascode seg l w gate leg} {
     vdd_riser [lindex $xs 0] $top 4
     riser [lindex $xs end] $top [expr {[lindex $::source_strap 1] - 0.15}] 4
 
-    strap [expr {$x0 - 6.9}] [expr {$x0 + 6.9}] $::source_strap
-    strap [expr {$x0 - 5.52}] [expr {$x0 + 5.52}] $::drain_strap
+    strap [expr {$x0 - $half}] [expr {$x0 + $half}] $::source_strap
+    strap [expr {$x0 - $half + $pitch}] [expr {$x0 + $half - $pitch}] $::drain_strap
     strap [expr {$x0 - 3.52}] [expr {$x0 + 3.52}] $::leg_strap
     for {set k 0} {$k <= 10} {incr k} {
-        set x [expr {$x0 - 6.9 + 1.38 * $k}]
+        set x [expr {$x0 - $half + $pitch * $k}]
         if {$k % 2 == 0} {
-            finger_vias $x [source_y $::main_y $w] 1
-            track $x [source_y $::main_y $w] [lindex $::source_strap 0]
+            finger_vias $x [source_y $::main_y $main_w] 1
+            track $x [source_y $::main_y $main_w] [lindex $::source_strap 0]
         } else {
-            finger_vias $x [drain_y $::main_y $w] -1
-            track $x [drain_y $::main_y $w] [lindex $::drain_strap 1]
+            finger_vias $x [drain_y $::main_y $main_w] -1
+            track $x [drain_y $::main_y $main_w] [lindex $::drain_strap 1]
         }
         set x [expr {$x0 - 4.4 + 0.88 * $k}]
         if {$k % 2 == 0} {
@@ -267,10 +274,10 @@ proc leg_section {x0 main cascode seg l w gate leg} {
         }
     }
 
-    set y [gate_y $::main_y $w]
-    rect m1 [expr {$x0 + 6.9}] [expr {$y - 0.08}] [expr {$x0 + 7.75}] [expr {$y + 0.08}]
-    via1 [expr {$x0 + 7.6}] $y
-    drop [expr {$x0 + 7.6}] $y LG
+    set y [gate_y $::main_y $main_w]
+    rect m1 [expr {$x0 + $half}] [expr {$y - 0.08}] [expr {$x0 + $half + 0.85}] [expr {$y + 0.08}]
+    via1 [expr {$x0 + $half + 0.7}] $y
+    drop [expr {$x0 + $half + 0.7}] $y LG
     set y [gate_y $::cascode_y $w]
     rect m1 [expr {$x0 - 5.55}] [expr {$y - 0.08}] [expr {$x0 - 4.4}] [expr {$y + 0.08}]
     via1 [expr {$x0 - 5.4}] $y
@@ -278,9 +285,10 @@ proc leg_section {x0 main cascode seg l w gate leg} {
 }
 
 # reference section: one finger of each, twenty segments; the cascode's drain is the gate line
-proc reference_section {x0 gate} {
+proc reference_section {x0 gate main main_w main_l} {
     set w 1.5
-    place $::main_r $x0 $::main_y
+    set a [expr {$main_l / 2.0 + 0.19}]
+    place $main $x0 $::main_y
     place $::cascode_r $x0 $::cascode_y
     set xs [shifted $x0 [offsets 20 2.48]]
     block $::seg_r 2 $::length_r $xs
@@ -289,21 +297,21 @@ proc reference_section {x0 gate} {
     vdd_riser [lindex $xs 0] $top 2
     riser [lindex $xs end] $top [expr {[lindex $::source_strap 1] - 0.15}] 2
 
-    strap [expr {$x0 - 0.69}] [lindex $xs end] $::source_strap
-    finger_vias [expr {$x0 - 0.69}] [source_y $::main_y $w] 1
-    track [expr {$x0 - 0.69}] [source_y $::main_y $w] [lindex $::source_strap 0]
-    strap [expr {$x0 - 0.44}] [expr {$x0 + 0.69}] $::drain_strap
-    finger_vias [expr {$x0 + 0.69}] [drain_y $::main_y $w] -1
-    track [expr {$x0 + 0.69}] [drain_y $::main_y $w] [lindex $::drain_strap 1]
+    strap [expr {$x0 - $a}] [lindex $xs end] $::source_strap
+    finger_vias [expr {$x0 - $a}] [source_y $::main_y $main_w] 1
+    track [expr {$x0 - $a}] [source_y $::main_y $main_w] [lindex $::source_strap 0]
+    strap [expr {$x0 - 0.44}] [expr {$x0 + $a}] $::drain_strap
+    finger_vias [expr {$x0 + $a}] [drain_y $::main_y $main_w] -1
+    track [expr {$x0 + $a}] [drain_y $::main_y $main_w] [lindex $::drain_strap 1]
     finger_vias [expr {$x0 - 0.44}] [source_y $::cascode_y $w] 1
     track [expr {$x0 - 0.44}] [source_y $::cascode_y $w] [lindex $::drain_strap 0]
     finger_vias [expr {$x0 + 0.44}] [drain_y $::cascode_y $w] -1
     drop [expr {$x0 + 0.44}] [drain_y $::cascode_y $w] LG
 
-    set y [gate_y $::main_y $w]
-    rect m1 $x0 [expr {$y - 0.08}] [expr {$x0 + 2.05}] [expr {$y + 0.08}]
-    via1 [expr {$x0 + 1.9}] $y
-    drop [expr {$x0 + 1.9}] $y LG
+    set y [gate_y $::main_y $main_w]
+    rect m1 $x0 [expr {$y - 0.08}] [expr {$x0 + $a + 1.36}] [expr {$y + 0.08}]
+    via1 [expr {$x0 + $a + 1.21}] $y
+    drop [expr {$x0 + $a + 1.21}] $y LG
     set y [gate_y $::cascode_y $w]
     rect m1 [expr {$x0 - 1.75}] [expr {$y - 0.08}] $x0 [expr {$y + 0.08}]
     via1 [expr {$x0 - 1.6}] $y
@@ -332,16 +340,34 @@ proc dummy_section {x0 side} {
 set order {D A2 B2 R2 B3 A3 R3 R1 A1 B1 R4 B4 A4 D}
 set cursor 0.0
 foreach section $order {
-    set pitch [expr {[string index $section 0] eq "R" ? 51.0 : 19.0}]
+    set pitch [expr {[string index $section 0] eq "R" ? 51.0 : ($section in {A1 B1} ? 31.0 : 19.0)}]
     set x [expr {$cursor + $pitch / 2.0}]
     set cursor [expr {$cursor + $pitch}]
     set kind [string index $section 0]
     set gate [expr {[string index $section 1] eq "1" ? "PCL" : "PCH"}]
     switch $kind {
         D { dummy_section $x [expr {$x < $pitch ? -1 : 1}] }
-        A { leg_section $x $main_a $cascode_a $seg_a $length 1.5 $gate LEG_A }
-        B { leg_section $x $main_b $cascode_b $seg_b $length_b 1.45 $gate LEG_B }
-        R { reference_section $x $gate }
+        A {
+            if {$section eq "A1"} {
+                leg_section $x $main_a1 $cascode_a $seg_a $length 1.5 $gate LEG_A 3 2
+            } else {
+                leg_section $x $main_a $cascode_a $seg_a $length 1.5 $gate LEG_A 1.5 1
+            }
+        }
+        B {
+            if {$section eq "B1"} {
+                leg_section $x $main_b1 $cascode_b $seg_b $length_b 1.45 $gate LEG_B 2.9 2
+            } else {
+                leg_section $x $main_b $cascode_b $seg_b $length_b 1.45 $gate LEG_B 1.45 1
+            }
+        }
+        R {
+            if {$section eq "R1"} {
+                reference_section $x $gate $main_r1 3 2
+            } else {
+                reference_section $x $gate $main_r 1.5 1
+            }
+        }
     }
 }
 set row_end $cursor

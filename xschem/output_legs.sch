@@ -108,9 +108,10 @@ T {reference diode} -40 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 20 -320 0 0 {name=RR1 w=2u l=920u m=1 b=0 body=VSS model=rppd spiceprefix=X}
 T {120k, 0.3 v at 2.5 ua} 160 -330 0 0 0.2 0.2 {}
 C {lab_wire.sym} 20 -240 0 0 {name=l1 lab=SR1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MR1 w=1.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MR1 w=3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -200 0 1 {name=l2 lab=VDD}
-T {a tenth of a leg section} 170 -210 0 0 0.2 0.2 {}
+T {a tenth of a leg section:
+one finger of section 1} 170 -210 0 0 0.2 0.2 {}
 C {lab_wire.sym} 20 -90 0 0 {name=l3 lab=DR1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -40 0 0 {name=MR1C w=1.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -40 0 1 {name=l4 lab=VDD}
@@ -130,10 +131,12 @@ T {leg a} 760 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 820 -320 0 0 {name=RA1 w=4u l=184u m=1 b=0 body=VSS model=rppd spiceprefix=X}
 T {12k, 0.3 v degeneration} 960 -330 0 0 0.2 0.2 {}
 C {lab_wire.sym} 820 -240 0 0 {name=l10 lab=SA1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MA1 w=15u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MA1 w=30u l=2u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -200 0 1 {name=l11 lab=VDD}
 T {25 ua a section, ten fingers
-of the reference's 1.5 um} 970 -210 0 0 0.2 0.2 {}
+of the reference's width
+section 1 alone runs the low range:
+twice w and l halve its vt spread} 970 -210 0 0 0.2 0.2 {}
 C {lab_wire.sym} 820 -90 0 0 {name=l12 lab=DA1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -40 0 0 {name=MA1C w=15u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -40 0 1 {name=l13 lab=VDD}
@@ -153,7 +156,7 @@ T {leg b, 30/31 of leg a} 1560 -480 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1620 -320 0 0 {name=RB1 w=4u l=190.13u m=1 b=0 body=VSS model=rppd spiceprefix=X}
 T {length up by 31/30} 1760 -330 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1620 -240 0 0 {name=l19 lab=SB1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MB1 w=14.52u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MB1 w=29.04u l=2u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -200 0 1 {name=l20 lab=VDD}
 T {width down by 31/30: ten fingers,
 no whole count, so w scales} 1770 -210 0 0 0.2 0.2 {}
