@@ -7,8 +7,9 @@ whole circuit with its sequencer, power-up in both orders and three wakes
 .include $ROOT/spice/oribrix.spice
 
 * vddl first with vdd 2 us later; at 32 us vddl drops and returns under vdd
-* the switched sequencer supply stops the trapezoidal method at clock edges
-.option method=gear
+* the switched sequencer supply stops the trapezoidal method at clock edges, and at ss_cold
+* gear with the default truncation tolerance stopped in a sleeping npn at the first wake's edge
+.option method=gear trtol=5
 
 vdd VDD 0 pwl(0 0 2u 0 3u {vdd})
 vddl VDDL 0 pwl(0 0 1u {vddl} 32u {vddl} 32.5u 0 34u 0 34.5u {vddl})

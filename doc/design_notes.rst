@@ -785,3 +785,14 @@ low range leg B at code 0 is -3.17% of leg A with a sigma of 0.20%, and at code 
 a sigma of 0.26%, so the mean less three sigma clears 2.4% at both ends (dnl bench, 30
 samples). The leg gate line carries 95 um2 more gate, and the wake moved by under 0.01 us
 (wake bench at every corner).
+
+Whole-circuit bench stopped at ss_cold
+--------------------------------------
+
+With the legs' section 1 redrawn, the whole-circuit bench at ss_cold stopped with a time step
+too small in a Q2 unit of the sleeping PTAT core, 2 ns into the clock edge that raises EN
+(CI run of e738b38). The node sat at 10 mV with no current. The deck ran past that edge with
+trtol of 1 to 5 in place of gear's default of 7, and with chgtol, abstol or vntol tightened,
+so the stop is a numerical one. With trtol = 1 the deck ran to its end in 17 CPU minutes
+against about 12.5. The deck now sets trtol = 5, and its four runs ran to their end in 50.7
+CPU minutes, as before (bench run, top at every corner).
