@@ -105,49 +105,51 @@ flow/wake_seq.sh runs the kit's stock OpenROAD flow (ORFS under FLOW_HOME, platf
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of revision a5d5e40 with HOME unset ("CI run"), before trim unless a row says otherwise, whose tables are build/signoff/oribrix/spec/table.md and build/signoff/trim_dac/spec/table.md. Every bench simulates the trim DAC, the PTAT core, the summing mirror and the output legs as extracted from their drawn layouts (the PTAT core and the legs through build/simulated/, see above), and ctat_core, ctat_ota, level_shifter and seq_power as the drawn xschem schematics with junction areas. "Transistors" below means that mix. The options were `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). The start-up and whole-circuit benches and the sequencer's bench around the model run on gear integration, because the trapezoidal method stopped or stalled them (doc/design_notes.rst). Every simulation ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending. Figures at the crossings of the specification's ranges are in doc/crossings.rst.
+Every figure below is from `.ci/run` on a clean clone of revision 68db67f with HOME unset ("CI run"), before trim unless a row says otherwise, whose tables are build/signoff/oribrix/spec/table.md and build/signoff/trim_dac/spec/table.md. Every bench simulates the trim DAC, the PTAT core, the summing mirror and the output legs as extracted from their drawn layouts (the PTAT core and the legs through build/simulated/, see above), and ctat_core, ctat_ota, level_shifter and seq_power as the drawn xschem schematics with junction areas. "Transistors" below means that mix. The options were `reltol=1e-4 rshunt=1e12 xmu=0.4 cshunt=30f` on the trapezoidal method, with self-heating off in the core's three bipolars (see doc/design_notes.rst). The start-up and whole-circuit benches and the sequencer's bench around the model run on gear integration, because the trapezoidal method stopped or stalled them (doc/design_notes.rst). Every simulation ran to its end, at every corner and in every mismatch sample, so no row is unmeasured. Rows that are open are listed, with their reasons, in signoff/pending. Figures at the crossings of the specification's ranges are in doc/crossings.rst.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Whole circuit, leg error at ready, tt | 2% | 0.46% | tt, code 32, both ranges, 11.5 kOhm at full strain | transistors, top | met |
-| Whole circuit, ready margin | 0 us or more | 0.28 us | ss_cold (1.01 us tt, 0.80 us ff_hot) | transistors, top | met |
-| Range and code captured as WAKE rises, both changed in the capture window and while awake (project row) | 0 wrong wakes | 0 | every corner, code read within 2.4 codes | transistors, top | met |
+| Whole circuit, leg error at ready, tt | 2% | 0.72% | tt, code 32, both ranges, 11.5 kOhm at full strain | transistors, top | met |
+| Whole circuit, ready margin | 0 us or more | 0.61 us | ss_cold (1.18 us tt, 1.57 us ff_hot) | transistors, top | met |
+| Whole circuit, ready margin at ss, 3.0 V, 125 C (project row) | 0 us or more | 0.49 us | ss_cold's process, supplies and passives at 125 C | transistors, top | met |
+| Range and code captured as WAKE rises, both changed in the capture window and while awake (project row) | 0 wrong wakes | 0 | every corner, code read within 1.9 codes | transistors, top | met |
 | npn13G2 VCE, every state | 1.5 V | 0.80 V | ss_cold | transistors, top | met |
 | READY while asleep and at each wake (project row) | 0.1 V | 0.049 V | ss_cold | transistors, top | met |
-| Span error, -40 to 125 C, before trim | 2.5% | 0.66% | ss_cold, high range, 11.5 kOhm | transistors, span | met |
-| Span error under mismatch, 40 samples | 2.5% | 1.19% | tt, high range, 11.5 kOhm, sample 4 | transistors, span | met |
-| Span error, stretch | 1% | 0.66% | ss_cold | transistors, span | met |
-| Trim DAC DNL under mismatch | 0.75 LSB | 0.28 LSB | ss_cold, low range, sample 6 | extracted array in the core, dnl | met |
-| Trim DAC monotonic under mismatch | step of 0 or more | 0.87 LSB smallest step | ss_cold, low range, sample 3 | extracted array in the core, dnl | met |
-| Trim DAC LSB under mismatch | 0.09 to 0.11% | 0.101 to 0.105% | ss_cold and ff_hot, low range | extracted array in the core, dnl | met |
-| Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.96% and +2.81% | ss_cold, high and low range | extracted array in the core, dnl | met |
-| Trim DAC additivity, codes 31 and 15 against their bit weights (project row) | 0.1 LSB | 0.0050 LSB | ff_hot, low range, sample 4 | extracted array in the core, dnl | met |
+| Span error, -40 to 125 C, before trim | 2.5% | 0.62% | ss_cold, high range, 11.5 kOhm | transistors, span | met |
+| Span error under mismatch, 40 samples | 2.5% | 1.70% | tt, low range, 11.5 kOhm, sample 5 | transistors, span | met |
+| Span error, stretch | 1% | 0.62% | ss_cold | transistors, span | met |
+| Trim DAC DNL under mismatch | 0.75 LSB | 0.20 LSB | ss_cold, low range, sample 4 | extracted array in the core, dnl | met |
+| Trim DAC monotonic under mismatch | step of 0 or more | 0.80 LSB smallest step | ss_cold, low range, sample 4 | extracted array in the core, dnl | met |
+| Trim DAC LSB under mismatch | 0.09 to 0.11% | 0.100 to 0.106% | ss_cold and ff_hot, low range | extracted array in the core, dnl | met |
+| Trim DAC reach at codes 0 and 63 | -2.4% and +2.4% | -2.94% and +2.53% | ss_cold, high and low range | extracted array in the core, dnl | met |
+| Trim DAC additivity, codes 31 and 15 against their bit weights (project row) | 0.1 LSB | 0.0050 LSB | ff_hot, low range, sample 1 | extracted array in the core, dnl | met |
 | DNL on the DAC's own configuration | 0.75 LSB | 0.18 LSB | ss_cold, low range, sample 8 | extracted array alone, signoff/trim_dac.toml | met |
 | Monotonic on the DAC's own configuration | step of 0 or more | 0.83 LSB smallest step | ss_cold, low range, sample 1 | extracted array alone, signoff/trim_dac.toml | met |
-| Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.052% (after trim) | ss_cold, low range, sample 6 | transistors, trim | met |
-| Imbalance left by the code search at 27 C | 0.1% | 0.051% (after trim) | ff_hot, high range, sample 5 | transistors, trim | met |
-| Settling to 0.1% after enable | 5 us | 4.41 us | ss_cold, low range (3.85 us tt) | transistors, wake | met |
-| Settling, stretch | 2 us | 4.41 us | ss_cold, low range (3.51 us at best, tt, high range) | transistors, wake | not met |
-| Overshoot at wake (project row) | 10% | 9.6% | ss_cold, high range | transistors, wake | met |
-| Leg current, 0 to 1.4 V, high range | 0.2% | 0.025% | ff_hot | transistors, compliance | met |
-| Leg current, 0 to 1.7 V, high range (project row) | 0.2% | 0.030% | ss_cold | transistors, compliance | met |
-| Supply current beyond the excitation, tt | 50 uA | 44.7 uA | high range (32.3 uA low range) | transistors, supply | met |
+| Imbalance drift after a 27 C trim, under mismatch | 0.2% | 0.073% (after trim) | ss_cold, low range, sample 2 | transistors, trim | met |
+| Imbalance left by the code search at 27 C | 0.1% | 0.053% (after trim) | ss_cold, low range, sample 6 | transistors, trim | met |
+| Settling to 0.1% after enable | 5 us | 4.26 us | ss_cold, low range, at 50 C (3.75 us tt) | transistors, wake | met |
+| Settling at ss, 3.0 V, 125 C (project row) | 5 us | 4.26 us | low range, at 50 C (3.97 us high range) | transistors, wake | met |
+| Settling, stretch | 2 us | 4.26 us | ss_cold, low range (2.95 us at best, ff_hot, high range) | transistors, wake | not met |
+| Overshoot at wake (project row) | 10% | 7.7% | ss_cold, high range (7.5% at ss, 3.0 V, 125 C) | transistors, wake | met |
+| Leg current, 0 to 1.4 V, high range | 0.2% | 0.023% | ff_hot | transistors, compliance | met |
+| Leg current, 0 to 1.7 V, high range (project row) | 0.2% | 0.027% | ss_cold | transistors, compliance | met |
+| Supply current beyond the excitation, tt | 50 uA | 44.9 uA | high range (32.4 uA low range) | transistors, supply | met |
 | Power-down current at 125 C | 1 uA | 0.66 uA | ff_hot, 0.64 uA of it from VDDL (0.14 uA tt, 0.031 uA ss_cold, clock stopped) | transistors, sleep | met |
-| CTAT loop phase margin | 60 deg | 67.6 deg | ff_hot (79.7 at ss_cold) | transistors, loop | met |
+| CTAT loop phase margin | 60 deg | 67.7 deg | ff_hot (79.9 at ss_cold) | transistors, loop | met |
 | PTAT start-up, current ratio | 0.98 | 1.00 | every corner | transistors, startup | met |
 | Model leg current against the transistors | 0.5% | 0.017% | ss_cold, at temperatures, codes and gauges that the fit did not use | model against transistors, model | met |
-| Model settling against the transistors (project row) | 0.5 us | 0.036 us | ff_hot, high-range wake at code 9 that the fit did not use | model against transistors, model | met |
-| Span error from the model, every code, 1 C steps | 2.5% | 0.65% | ss_cold | model, model | met |
+| Model settling against the transistors (project row) | 0.5 us | 0.071 us | ff_hot, high-range wake at code 9 that the fit did not use | model against transistors, model | met |
+| Span error from the model, every code, 1 C steps | 2.5% | 0.63% | ss_cold | model, model | met |
 | Sequencer bench (Icarus and around the model) and reset test | 0 failures, 0 unknown | 0 and 0 | RTL and netlist, alone and with the always-on cells | logic and reset | met |
 | Routed sequencer: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 798 ns, 0.125 ns | slow and fast Liberty, 5% derate | stock flow | met |
 
 The sleep bench stops the clock as WAKE falls, and starts it half a microsecond before WAKE rises, so the power-down figure holds for a stopped clock. The supply bench holds the analog core alone with its level shifters, so its figure leaves out the sequencer and the always-on cells, which draw from VDDL while awake; the whole-circuit bench runs them but does not measure their current.
 
-doc/datasheet.md is the datasheet, with the electrical characteristics of this run and its main curves, which `make plots RUN=<folder of a signoff run>` draws. All five planted faults are caught: ptat_startup_gate_grounded (start-up), hot_copy_full_width (model span), wake_clear_needs_clock and capture_latches_open (sequencer bench) and trim_dac_msb_unit_in_bit4 (LVS of the drawn array). signoff reports the rows of signoff/oribrix.toml as "on the schematic", because four leaves are still schematics. Both signoff/oribrix.toml and signoff/trim_dac.toml ended SIGNOFF PASS, and signoff/oribrix_core.toml ended SIGNOFF OPEN on its two rows, which stay listed until every leaf is drawn (DRC and LVS passed for the four drawn leaves).
+doc/datasheet.md is the datasheet, with the electrical characteristics of this run and its main curves, which `make plots RUN=<folder of a signoff run>` draws. All five planted faults are caught: ptat_startup_gate_grounded (start-up), hot_copy_full_width (model span), wake_clear_needs_clock and capture_latches_open (sequencer bench) and trim_dac_msb_unit_in_bit4 (LVS of the drawn array). signoff reports the rows of signoff/oribrix.toml as "on the schematic", because four leaves are still schematics. signoff/oribrix.toml, signoff/oribrix_core.toml and signoff/trim_dac.toml all ended SIGNOFF PASS, with DRC and LVS passed for all eight drawn leaves.
 
-The CI run took 32.2 minutes of wall time and 169.4 CPU minutes (167.9 user and 1.5 system, as `time` prints them) on 8 cores, against 142.9 CPU minutes for de529ea with only the trim DAC extracted. Other simulations shared the machine during the run, so the run folders' durations add up to more than the `time` figure: the whole-circuit bench 48.1 minutes, trim 40.6, dnl 33.1, span 24.9, wake 13.1, the model 9.3 and its fault 8.9, sleep 7.5, start-up 3.7 and its fault 3.0, the array-alone DAC bench 3.4, supply 1.0, the flow 0.9, and compliance and loop 1.3 together over both configurations. The extracted leaves made every bench slower, and this is above both the 100 CPU minutes that a two-core CI machine allows and the 120 minutes set for the drawn core. The row stays in signoff/pending, with the attempts in doc/design_notes.rst.
+The CI run took 38.2 minutes of wall time and 186.8 CPU minutes (185.2 user and 1.6 system, as `time` prints them) on 8 cores, against 170.4 CPU minutes for 6a95674 before the rows at ss, 3.0 V and 125 C were added. By the run folders, the whole-circuit bench took 53.5 minutes over its four runs, trim 35.9, dnl 24.7, span 17.4, wake 11.8, the model 10.5 and its fault 6.1, sleep 8.3, start-up 4.1 and its fault 2.2, the array-alone DAC bench 3.2, the flow 1.1, supply 0.8, and compliance and loop 1.3 together over both configurations. This is under the 200 CPU minutes in which a two-core CI machine ends the run, but above the 100 CPU minutes aimed at and the 120 set for the drawn core. The row stays in signoff/pending, with the attempts in doc/design_notes.rst.
 
-The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span, of the revision before cshunt was added). The signoff run of 4366e06 gave I_HOT as 387 nA at 125 C (tt, low range, 8.5 kOhm), and the model bench of the CI run above gives 387 nA at tt (334 nA at ss_cold, 448 nA at ff_hot, low range, 10 kOhm, code 0).
+The hot-end correction buys about one point of span error. With I_HOT switched off and the linear TC refitted (R_C of 520, 578 and 635 um of rppd, the best kept), the span bench gave 1.64% at tt in the low range with a 10 kOhm gauge; with it, 0.62% at the same point (bench runs, span, of the revision before cshunt was added). The model bench of the CI run above gives I_HOT at 125 C as 395 nA at tt (337 nA at ss_cold, 461 nA at ff_hot, low range, 10 kOhm, code 0).
 
 The 30 fF that cshunt puts on every node loads the gate lines too. The wake bench at ff_hot in the low range gave 3.76 us with 10 fF (bench run) and 4.10 us with 30 fF (signoff run of 4366e06), so the setting moves the settling figures by about a tenth at that corner.
 
