@@ -62,7 +62,8 @@ the bench or run that covers it. Rows whose bench is not built yet say so.
    * - R7
      - With VDD up before VDDL the level shifters start undefined and may enable the source.
      - moderate
-     - A VDD-domain detector in every level shifter holds OUT low while VDDL is absent.
+     - A VDD-domain detector in every level shifter holds OUT low while VDDL is absent at
+       power-up.
      - ``startup`` and ``top`` with VDD first and VDDL first.
    * - R8
      - Just above the I_HOT knee the rectifier carries a few nA and charges its node slowly

@@ -6,23 +6,23 @@ The ``level_shifter`` cell passes one logic bit from the 1.2 V logic supply
 ``oribrix_core`` carry EN, RANGE and TRIM[5:0]. An lv input inverter drives
 the hv NMOS pull-downs of a cross-coupled hv PMOS latch, and two gated output
 stages give both phases at full VDD swing. A detector in the VDD domain holds
-OUT low and OUT_B high while VDDL is absent. In every settled state the only
+OUT low and OUT_B high while VDDL is absent at power-up. In every settled state the only
 current is device leakage and a detector pull-up chain of about 0.1 nA at
 ff_hot. The schematic is ``xschem/level_shifter.sch``.
 
 Ports
 -----
 
-======  =========  ======  ===============================================
+======  =========  ======  ==============================================================================================
 Port    Direction  Domain  Description
-======  =========  ======  ===============================================
+======  =========  ======  ==============================================================================================
 VDD     supply             3.0 to 3.6 V
 VDDL    supply             1.08 to 1.32 V, may be absent while VDD is up
 VSS     supply             ground
 IN      input      VDDL    logic input
-OUT     output     VDD     follows IN, low while VDDL is absent
-OUT_B   output     VDD     complement of OUT, high while VDDL is absent
-======  =========  ======  ===============================================
+OUT     output     VDD     follows IN, low while VDDL is absent at power-up; after a loss of VDDL it can stay high
+OUT_B   output     VDD     complement of OUT, high while VDDL is absent at power-up; after a loss of VDDL it can stay low
+======  =========  ======  ==============================================================================================
 
 Circuit
 -------
@@ -76,10 +76,12 @@ If VDDL is lost while VDD stays up, XM18 turns off but the keeper is off as
 well. The chain XM22 to XM25 then raises ``vddl_off`` until XM21 flips
 ``vddl_ok`` and the keeper takes over. XM25 has its gate on VDDL. With VDDL
 present it holds ``chain3`` about 0.9 V above VDDL, which leaves the three
-diodes only 1.4 V and limits the chain to about 0.1 nA at ff_hot. Once VDDL falls, ``chain3`` can drop towards ``vddl_off`` and the
-diodes see most of VDD. The chain is slowest at ss_cold, where it takes about
-0.12 ms. A shorter chain is faster but carries several nA at ff_hot with
-VDDL present.
+diodes only 1.4 V and limits the chain to about 0.1 nA at ff_hot. Once VDDL
+falls, ``chain3`` can drop towards ``vddl_off`` and the diodes see most of
+VDD. A shorter chain is faster but carries several nA at ff_hot with VDDL
+present. On the drawn cell, and on the schematic from a settled state at
+ss_cold, the chain fails to flip the detector, so OUT stays high after VDDL is
+lost. EN must therefore be brought low before VDDL is removed.
 
 Device sizes
 ------------
@@ -198,7 +200,10 @@ is the intended result because VDDL is already up.
 When VDDL falls in 1 us with IN high and VDD up, OUT falls past half of VDD
 7.0 us (tt), 122 us (ss_cold) and 1.1 us (ff_hot) after VDDL has reached
 0 V. Over the four supply pairs the longest is 122 us (ss_cold at 3.0 V and
-1.08 V).
+1.08 V). These loss times are of the schematic, for a loss shortly after VDDL
+came up, as in the sequence of the static-current run. The drawn cell fails
+to detect the loss, and so does the schematic at ss_cold from a settled state
+(see Power sequencing).
 
 Further runs
 ~~~~~~~~~~~~
@@ -207,7 +212,8 @@ The function run at the corner supplies, the static-current run and the
 power-up runs with IN low were repeated with mos_sf and mos_fs at -40 C
 (3.0 V, 1.08 V) and at 125 C (3.6 V, 1.32 V). The behaviour is the same, with
 at most 47 mV on OUT before VDDL is up and at most 0.60 nA of static current
-(both mos_sf at 125 C), and loss detection within 48 us. A VDD-first start
+(both mos_sf at 125 C), and loss detection within 48 us on the schematic for a
+loss shortly after VDDL came up. A VDD-first start
 with 10 ns and 10 us ramps leaves at most 31 mV on OUT at the three main
 corners.
 
@@ -218,5 +224,5 @@ The fast edge of the kit buffer couples through the gate-drain capacitance of
 the input inverter and lifts ``in_b`` up to 0.26 V above VDDL for under
 0.2 ns. When the detector forces the latch after a loss of VDDL, the
 unpowered ``in_b`` is kicked to -0.4 V through XM6 and then settles within
-0.06 V of ground. Mismatch, layout parasitics and the extracted cell have not
-been simulated.
+0.06 V of ground. The figures above carry no mismatch and no layout
+parasitics.

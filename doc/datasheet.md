@@ -41,6 +41,8 @@ The PTAT core (a delta-VBE cell on npn13G2 over rppd) and the CTAT generator (VB
 
 The gauge's 11.5 kOhm end at full strain and 125 C puts the legs at about 1.52 V in the high range, and the wake's overshoot at about 1.65 V, both inside the 1.7 V to which the leg current is specified below. The specification's compliance row is held from 0 to 1.4 V, and the project's row from 0 to 1.7 V.
 
+VDDL must stay up while WAKE is high. The level shifters hold EN low while VDDL is absent at power-up, but after a loss of VDDL their detector can fail to flip, and EN then stays high with the core on. WAKE, and with it EN, must therefore be brought low before VDDL is removed.
+
 ## Electrical characteristics
 
 Every figure is from the CI run of revision 68db67f (`.ci/run` on a clean clone), before trim unless the row says otherwise. "Transistors" means the trim DAC, the PTAT core, the summing mirror and the output legs extracted from their drawn layouts, and ctat_core, ctat_ota, level_shifter and seq_power as drawn xschem schematics. Minimum and maximum are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, wcs passives) and ff_hot (3.6 V, 125 C, bcs passives), for the settling, overshoot and READY rows also over ss at 3.0 V and 125 C with wcs passives and VDDL at 1.08 V, and over the mismatch samples where the row has them. The typical column is tt without mismatch.
