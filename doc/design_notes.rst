@@ -752,7 +752,8 @@ new overdrives below VDD. MSU2, an 8 to 1 copy of the start-up's pull on X, pull
 PG so that the cascodes conduct as soon as the core does, and MSU is 2/2 um, which takes about
 50 fF off X. With these changes the legs settle in 4.30 us at worst at ss, 3.0 V, 125 C, READY
 rises 0.43 us after them there, and the overshoot at wake is 7.96% at worst against 9.6%
-(bench runs, wake and top at every corner, extracted PTAT core, before trim). The PTAT current
+(bench runs of 20f0fdf, wake and top at every corner, before trim). The CI run of 68db67f,
+with the legs' section 1 redrawn as below, gives 4.26 us, 0.49 us and 7.7%. The PTAT current
 is 0.2 to 0.5% higher than before, from the pair's drain voltages, which differ by 0.7 V
 and matter more at L = 4 um.
 
